@@ -1,0 +1,223 @@
+# Multi-finger MOS painted from SG13G2 layers
+
+source [file join [file dirname [info script]] lomprim_lib.tcl]
+
+namespace eval lomprim::mos {
+    variable defaults {
+        type n  w 1.0  l 0.13  fingers 16  gate_ends 2  dummies 1  rows 1  x 0  y 0
+    }
+
+    # Generator limits
+    variable min_w 0.35
+    variable min_l 0.13
+    variable max_w 10.0
+    variable max_l 10.0
+
+    # Kit rules used in the drawing, in um
+    variable cont 0.16
+    variable cont_space 0.18
+    variable cont_to_gate 0.11
+    variable active_over_cont 0.07
+    variable column_m1 0.21
+    variable via_region 0.20
+    variable region 1.30
+    variable bus_gap 0.19
+    variable well_over_pdiff 0.31
+}
+
+proc lomprim::mos::params {args} {
+    variable defaults
+    variable min_w
+    variable min_l
+    variable max_w
+    variable max_l
+    set params [lomprim::merge $defaults $args]
+    dict with params {}
+    if {$type ni {n p}} {
+        lomprim::fail "type must be n or p, got '$type'"
+    }
+    lomprim::length w $w $min_w
+    lomprim::length l $l $min_l
+    if {$w > $max_w + 1e-9} { lomprim::fail "w = $w um is over the maximum of $max_w um" }
+    if {$l > $max_l + 1e-9} { lomprim::fail "l = $l um is over the maximum of $max_l um" }
+
+    # W and L on 0.01 um keep every centred contact on the 0.005 um grid.
+    foreach name {w l} {
+        set value [set $name]
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            lomprim::fail "$name = $value um is not a multiple of 0.01 um"
+        }
+    }
+    lomprim::whole fingers $fingers 1
+    lomprim::whole rows $rows 1
+    lomprim::whole dummies $dummies 0
+    if {$gate_ends ni {1 2}} {
+        lomprim::fail "gate_ends must be 1 or 2, got '$gate_ends'"
+    }
+    if {$fingers % $rows != 0} {
+        lomprim::fail "rows = $rows does not divide fingers = $fingers"
+    }
+    lomprim::position x $x
+    lomprim::position y $y
+    return $params
+}
+
+# Paint a rectangle in row coordinates; odd rows are mirrored so that neighbours share buses.
+proc lomprim::mos::row_rect {frame layer x0 y0 x1 y1} {
+    lassign $frame base w flip
+    if {$flip} {
+        lomprim::rect $layer $x0 [expr {$base + $w - $y0}] $x1 [expr {$base + $w - $y1}]
+    } else {
+        lomprim::rect $layer $x0 [expr {$base + $y0}] $x1 [expr {$base + $y1}]
+    }
+}
+
+proc lomprim::mos::draw {args} {
+    variable cont
+    variable cont_space
+    variable cont_to_gate
+    variable active_over_cont
+    variable column_m1
+    variable via_region
+    variable region
+    variable bus_gap
+    variable well_over_pdiff
+
+    set params [params {*}$args]
+    dict with params {}
+
+    if {$type eq "n"} {
+        lassign {ndiff ndc} diff diffc
+    } else {
+        lassign {pdiff pdc} diff diffc
+    }
+
+    set pitch [expr {$l + 2 * $cont_to_gate + $cont}]
+    set per_row [expr {$fingers / $rows}]
+    set polys [expr {$per_row + 2 * $dummies}]
+    set columns [expr {$polys + 1}]
+    set half_pad [expr {max(0.15, $l / 2.0)}]
+    set half_m1 [expr {$column_m1 / 2.0}]
+    set half_via [expr {$via_region / 2.0}]
+
+    # Horizontal plan
+    set diff_x0 $x
+    for {set i 0} {$i < $columns} {incr i} {
+        lappend column_x [expr {$x + $active_over_cont + $i * $pitch}]
+    }
+    set diff_x1 [expr {[lindex $column_x end] + $cont + $active_over_cont}]
+    for {set j 0} {$j < $polys} {incr j} {
+        lappend centre_x [expr {[lindex $column_x $j] + $cont + $cont_to_gate + $l / 2.0}]
+    }
+    set bus_x0 [expr {[lindex $column_x 0] + $cont / 2.0 - $half_m1}]
+    set bus_x1 [expr {[lindex $column_x end] + $cont / 2.0 + $half_m1}]
+    set gate_spine_x1 [expr {$bus_x0 - 0.18}]
+    set gate_spine_x0 [expr {$gate_spine_x1 - 0.30}]
+    set first [expr {$dummies}]
+    set last [expr {$dummies + $per_row - 1}]
+
+    # Column roles: source on even columns of the active region, dummies take their neighbour's
+    for {set i 0} {$i < $columns} {incr i} {
+        set k [expr {min(max($i, $first), $last + 1) - $first}]
+        lappend role [expr {$k % 2 ? "D" : "S"}]
+    }
+
+    # Contact stack centred in the finger width
+    set stack [expr {int(floor(($w - 2 * $active_over_cont + $cont_space) / ($cont + $cont_space) + 1e-9))}]
+    set stack_h [expr {$stack * $cont + ($stack - 1) * $cont_space}]
+    set stack_y0 [lomprim::snap [expr {($w - $stack_h) / 2.0}]]
+    set stack_y1 [expr {$stack_y0 + $stack_h}]
+
+    set gate_rows {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set base [expr {$y + $region + $r * ($w + $region)}]
+        set frame [list $base $w [expr {$r % 2}]]
+
+        row_rect $frame $diff $diff_x0 0 $diff_x1 $w
+
+        # Gates and their pads
+        for {set j 0} {$j < $polys} {incr j} {
+            set cx [lindex $centre_x $j]
+            set px0 [expr {$cx - $l / 2.0}]
+            set px1 [expr {$cx + $l / 2.0}]
+            if {$j < $first || $j > $last} {
+                row_rect $frame poly $px0 -0.80 $px1 [expr {$w + 0.18}]
+                row_rect $frame poly [expr {$cx - $half_pad}] -0.80 [expr {$cx + $half_pad}] -0.50
+                row_rect $frame pc [expr {$cx - 0.08}] -0.73 [expr {$cx + 0.08}] -0.57
+                row_rect $frame metal1 [expr {$cx - 0.16}] -0.795 [expr {$cx + 0.16}] -0.505
+                row_rect $frame v1 [expr {$cx - $half_via}] -0.75 [expr {$cx + $half_via}] -0.55
+                continue
+            }
+            set bottom [expr {$gate_ends == 2 ? -0.39 : -0.18}]
+            row_rect $frame poly $px0 $bottom $px1 [expr {$w + 0.39}]
+            foreach side [expr {$gate_ends == 2 ? {1 -1} : {1}}] {
+                set edge [expr {$side > 0 ? $w : 0}]
+                row_rect $frame poly [expr {$cx - $half_pad}] [expr {$edge + $side * 0.09}] \
+                    [expr {$cx + $half_pad}] [expr {$edge + $side * 0.39}]
+                row_rect $frame pc [expr {$cx - 0.08}] [expr {$edge + $side * 0.16}] \
+                    [expr {$cx + 0.08}] [expr {$edge + $side * 0.32}]
+            }
+        }
+
+        # Gate buses out to the spine
+        set bus_end [expr {[lindex $centre_x $last] + 0.13}]
+        foreach side [expr {$gate_ends == 2 ? {1 -1} : {1}}] {
+            set edge [expr {$side > 0 ? $w : 0}]
+            row_rect $frame metal1 $gate_spine_x0 [expr {$edge + $side * 0.16}] \
+                $bus_end [expr {$edge + $side * 0.32}]
+            set ya [expr {$r % 2 ? $base + $w - $edge - $side * 0.32 : $base + $edge + $side * 0.16}]
+            set yb [expr {$r % 2 ? $base + $w - $edge - $side * 0.16 : $base + $edge + $side * 0.32}]
+            lappend gate_rows $ya $yb
+        }
+
+        # Source and drain columns up to their buses
+        for {set i 0} {$i < $columns} {incr i} {
+            set cx [expr {[lindex $column_x $i] + $cont / 2.0}]
+            row_rect $frame $diffc [lindex $column_x $i] $stack_y0 [expr {[lindex $column_x $i] + $cont}] $stack_y1
+            row_rect $frame metal1 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
+            row_rect $frame v1 [expr {$cx - $half_via}] 0.065 [expr {$cx + $half_via}] [expr {$w - 0.065}]
+            if {[lindex $role $i] eq "D"} {
+                row_rect $frame metal2 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w + 0.5}]
+            } else {
+                row_rect $frame metal2 [expr {$cx - $half_m1}] -0.5 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
+            }
+        }
+    }
+
+    # Buses between rows, source below even rows, and the two M3 spines
+    set spine 0.60
+    set ports {}
+    foreach net {S D} {
+        set spine_x0 [expr {$net eq "S" ? $bus_x0 : $bus_x1 - $spine}]
+        set spine_x1 [expr {$spine_x0 + $spine}]
+        set low {}
+        set high {}
+        for {set k [expr {$net eq "S" ? 0 : 1}]} {$k <= $rows} {incr k 2} {
+            set ry [expr {$y + $k * ($w + $region)}]
+            set by0 [expr {$ry + $bus_gap}]
+            set by1 [expr {$ry + $region - $bus_gap}]
+            lomprim::rect metal2 $bus_x0 $by0 $bus_x1 $by1
+            lomprim::rect v2 [expr {$spine_x0 + 0.2}] [expr {$by0 + 0.045}] \
+                [expr {$spine_x0 + 0.4}] [expr {$by1 - 0.045}]
+            if {$low eq ""} { set low $by0 }
+            set high $by1
+        }
+        lomprim::rect metal3 $spine_x0 $low $spine_x1 $high
+        dict set ports $net [list metal3 $spine_x0 $low $spine_x1 $high]
+    }
+
+    set gate_low [tcl::mathfunc::min {*}$gate_rows]
+    set gate_high [tcl::mathfunc::max {*}$gate_rows]
+    lomprim::rect metal1 $gate_spine_x0 $gate_low $gate_spine_x1 $gate_high
+    dict set ports G [list metal1 $gate_spine_x0 $gate_low $gate_spine_x1 $gate_high]
+
+    set top [expr {$y + $rows * ($w + $region) + $region}]
+    if {$type eq "p"} {
+        lomprim::rect nwell [expr {$diff_x0 - $well_over_pdiff}] $y \
+            [expr {$diff_x1 + $well_over_pdiff}] $top
+    }
+
+    set x1 [expr {max($diff_x1, $bus_x1) + ($type eq "p" ? $well_over_pdiff : 0)}]
+    set x0 [expr {min($gate_spine_x0, $diff_x0 - ($type eq "p" ? $well_over_pdiff : 0))}]
+    return [dict create bbox [list $x0 $y $x1 $top] ports $ports]
+}
