@@ -7,8 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 GENERATORS := $(wildcard layout/*.tcl)
 
-# Parallel xschem runs need an in-memory undo buffer.
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x
+
+# Parallel xschem runs need an in-memory undo buffer.
+XSCHEM_TCL := set undo_type memory
 
 .PHONY: all gds netlists setup test signoff lock-check clean
 
@@ -28,7 +30,7 @@ build/gds/%.gds: $(GENERATORS)
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) build/log "$(HOME)/.xschem"
 	@rm -f $@
-	@$(XSCHEM) --tcl 'set lvs_netlist 1; set undo_type memory' -o $(@D) -N $*.spice $< \
+	@$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_netlist 1' -o $(@D) -N $*.spice $< \
 		> build/log/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@echo "netlist  $@"
