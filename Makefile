@@ -1,6 +1,8 @@
 # lomprim build, tests and sign-off
 
 CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200
+SCHEMATICS := $(CELLS) lna
+BENCHES := tb_dc tb_ac tb_noise tb_sparam tb_ip3 tb_op
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -9,16 +11,21 @@ GENERATORS := $(wildcard layout/*.tcl)
 
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
+# The kit's xschemrc adds this folder to the symbol path, for lna.sym and the bench parts.
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
+
 # Parallel xschem runs need an in-memory undo buffer.
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all gds netlists setup test signoff lock-check clean
+.PHONY: all gds netlists benches setup test signoff study lock-check clean
 
-all: gds netlists
+all: gds netlists benches
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(SCHEMATICS:%=build/netlist/%.spice)
+
+benches: $(BENCHES:%=build/benches/%.spice)
 
 build/gds/%.gds: $(GENERATORS)
 	@mkdir -p $(@D) build/log
@@ -35,6 +42,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@echo "netlist  $@"
 
+# Testbench decks are plain netlists, without lvs_netlist.
+build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p $(@D) build/log "$(HOME)/.xschem"
+	@rm -f $@
+	@$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $*.spice $< > build/log/$*.xschem.log 2>&1
+	@grep -q '^\.end' $@ || { echo "no deck in $@"; exit 1; }
+	@echo "bench    $@"
+
 setup:
 	@sh scripts/setup.sh
 
@@ -43,6 +58,10 @@ test: setup
 
 signoff: setup all
 	signoff run signoff/lna.toml
+
+# Schematic corners, crossings and the CN sweep, outside CI
+study: setup netlists benches
+	$(PYTHON) scripts/schematic_study.py
 
 lock-check:
 	signoff lock

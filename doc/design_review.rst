@@ -28,7 +28,8 @@ Findings
        two-port terminated in 50 ohm per side.
      - The ac bench prints S11 for both terminations at tt, and a calibration network
        whose two reflections differ is checked against hand values.
-     - not yet
+     - exists: ``s11_db`` and ``s11_term_db`` of the ac bench, and the
+       shunt_feedback case in ``tests/test_bench_calibration.py``
    * - 2
      - CN sized to the full Cgd sum makes both outputs carry Cgd plus CN, and at
        slow_hot the bandwidth falls to 1.83 GHz and S11 to -7.5 dB.
@@ -37,7 +38,8 @@ Findings
        may use off lomprim_mos fingers, which follow Cgd over process.
      - A CN sweep from 0.3 to 1.1 times the Cgd sum at slow_hot and fast_cold, for
        bandwidth, S11, isolation and K.
-     - not yet
+     - exists on the schematic (``make study``, :doc:`lna`); against the extracted
+       Cgd not yet
    * - 3
      - The budget was taken at 100 uA with typical passives, while slow_hot runs at
        90 uA with wcs passives. A literal 100 uA sink would judge slow_hot at the
@@ -47,14 +49,14 @@ Findings
        corners with 50 fF on each input and 40 fF on each output.
      - The dc bench at slow_hot, the ac bench at slow_hot with the allowance
        capacitors, and the wiring budget check on the extracted netlist.
-     - not yet
+     - dc and ac runs exist (``make study``), the wiring budget check not yet
    * - 4
      - At ff, 85 C, 1.2 V and 110 uA the mirror ratio grows from 24 to 26.5 and IDD
        reaches 6.03 mA.
      - medium
      - MR is 5 fingers of 1 um and MP 120 fingers, a ratio of 24.
      - A DC operating point at that crossing, below 6 mA.
-     - not yet
+     - exists on the schematic (``make study``, 5.73 mA)
    * - 5
      - At the real finger pitch with gate contacts at both ends and real buses, the
        transistor rows could take 3300 to 5000 um2 and the total could pass
@@ -80,7 +82,8 @@ Findings
        proven on the first cell that has one.
      - ``signoff run --only lvs`` on the MOS reference instances, and on a cell with
        an rppd.
-     - MOS part exists, rppd part not yet
+     - MOS part exists. The LNA's LVS netlist carries the rppd line with its body,
+       but no laid-out cell with an rppd is checked yet
    * - 8
      - signoff runs a fault on its named row alone, so the stretch K row never prints
        under no_neutralisation.
@@ -105,4 +108,5 @@ Findings
      - low
      - Tones 10 MHz apart and a window of at most 100 ns after settling.
      - The run time of the ip3 bench per corner, from signoff's logs.
-     - not yet
+     - schematic only, about 14 s a corner by wall time (:doc:`lna`); the extracted
+       netlist not yet

@@ -1,0 +1,321 @@
+"""Each bench deck measured on networks with a known answer, and on deliberately wrong twins."""
+
+import math
+import re
+
+import pytest
+
+from bench_calibration import BENCHES, BenchError, close_enough, figures, measure, prepare, simulate, without_dut
+
+Z0 = 50
+LOAD = 50e-15
+PIN_LINE = "let pin_dbm = 10*log10(ain^2/(8*100)/1e-3)"
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def sweep(low, high):
+    """The decks' grid, 100 points a decade from 0.1 GHz."""
+    points = [1e8 * 10 ** (k / 100) for k in range(301)]
+    return [f for f in points if low * 0.9999 <= f <= high * 1.0001]
+
+
+def s_parameters(y11, y12, y21, y22):
+    """S of one side from its Y, against 50 ohm; the differential S against 100 ohm is the same."""
+    a11, a12, a21, a22 = (y * Z0 for y in (y11, y12, y21, y22))
+    d = (1 + a11) * (1 + a22) - a12 * a21
+    return ((1 - a11) * (1 + a22) + a12 * a21) / d, -2 * a12 / d, -2 * a21 / d, ((1 + a11) * (1 - a22) + a12 * a21) / d
+
+
+def reflection(y):
+    return (1 - Z0 * y) / (1 + Z0 * y)
+
+
+# Shunt feedback per side: gm 40 mS, RF 500 ohm, RL 100 ohm, and the 50 fF bench load
+def feedback(f):
+    gm, rf, rl = 40e-3, 500, 100
+    return 1 / rf, -1 / rf, gm - 1 / rf, 1 / rf + 1 / rl + 2j * math.pi * f * LOAD
+
+
+# Series 50 ohm per side, 1 kohm from the input to VSS
+def series(f):
+    return 1 / 50 + 1 / 1000, -1 / 50, -1 / 50, 1 / 50 + 2j * math.pi * f * LOAD
+
+
+def worst(figure, network, low, high):
+    return max(db(figure(*network(f))) for f in sweep(low, high))
+
+
+def operating_reflection(y11, y12, y21, y22):
+    return reflection(y11 - y12 * y21 / y22)
+
+
+def s11(*y):
+    return s_parameters(*y)[0]
+
+
+def s12(*y):
+    return s_parameters(*y)[1]
+
+
+def s21(*y):
+    return s_parameters(*y)[2]
+
+
+def s22(*y):
+    return s_parameters(*y)[3]
+
+
+# 1.2 V over 600 ohm, plus the 100 uA reference that the sink draws through VDD
+IDD_MA = 1.2 / 600 * 1e3 + 0.1
+
+# 10 mS into 1 kohm and 50 + 50 fF: pole at 1.5915 GHz, -3 dB against the gain at 0.1 GHz
+POLE = 1 / (2 * math.pi * 1e3 * 100e-15)
+RC_GAIN_DB = db(10e-3 * 1e3 / (1 + 1j * 1e9 / POLE))
+RC_BW_GHZ = POLE * math.sqrt(10 ** 0.3 * (1 + (1e8 / POLE) ** 2) - 1) / 1e9
+
+# Rollett K from Y: (2 g11 g22 - Re y12 y21) / |y12 y21| = 1 + 2 * 50 / 1000
+K_SERIES = 1.1
+
+
+def noise_figure_db(temp, reference=290):
+    """L pad of 50 ohm series and 100 ohm shunt from a 50 ohm source, per side:
+    F = 1 + (T / T0) (Rs / Rsrc + (Rs + Rsrc)^2 / (Rp Rsrc)) = 1 + 3 T / T0; the 50 fF load cancels out."""
+    return 10 * math.log10(1 + 3 * (temp + 273.15) / reference)
+
+
+def iip3_dbm(g1=0.02, g3=0.1, volts=28.28e-3):
+    """Cubic i = g1 vd + g3 vd^3 with the input matched, so vd = vs / 2 and P = vd^2 / 200 at the tone.
+    IM3 = 3/4 g3 A^3 against g1 A gives A^2 = 4/3 g1 / g3; the two-tone compression 9/4 g3 A^2 / g1 is kept."""
+    amplitude = volts / 2
+    ideal = 10 * math.log10(4 / 3 * g1 / g3 / 200 / 1e-3)
+    return ideal + 10 * math.log10(1 - 9 / 4 * g3 / g1 * amplitude ** 2)
+
+
+def assert_lands(name, measured, hand):
+    assert close_enough(name, measured, hand), f"{name} = {measured:.4g}, hand {hand:.4g}"
+
+
+def assert_misses(name, measured, hand):
+    assert not close_enough(name, measured, hand), f"{name} = {measured:.4g} lands on the hand {hand:.4g}"
+
+
+# Known answers
+
+def test_supply_current():
+    assert_lands("idd_ma", measure("dc", "supply_load.spice")["idd_ma"], IDD_MA)
+
+
+def test_gain_and_bandwidth():
+    found = measure("ac", "rc_amplifier.spice")
+    assert_lands("gain_db", found["gain_db"], RC_GAIN_DB)
+    assert_lands("bw_ghz", found["bw_ghz"], RC_BW_GHZ)
+
+
+def test_input_match_in_both_terminations():
+    found = measure("ac", "shunt_feedback.spice")
+    operating = worst(operating_reflection, feedback, 1e8, 2e9)
+    terminated = worst(s11, feedback, 1e8, 2e9)
+    assert abs(operating - terminated) > 3
+    assert_lands("s11_db", found["s11_db"], operating)
+    assert_lands("s11_term_db", found["s11_term_db"], terminated)
+    assert_lands("s12_db", found["s12_db"], worst(s12, feedback, 1e8, 1e10))
+
+
+def test_isolation_of_a_series_resistor():
+    found = measure("ac", "series_resistor.spice")
+    assert_lands("s12_db", found["s12_db"], worst(s12, series, 1e8, 1e10))
+
+
+def test_stability_of_a_series_resistor():
+    found = measure("sparam", "series_resistor.spice")
+    assert_lands("k_min", found["k_min"], K_SERIES)
+    assert_lands("s11_term_db", found["s11_term_db"], worst(s11, series, 1e8, 2e9))
+
+
+def test_stability_bench_reflection_of_the_terminated_two_port():
+    found = measure("sparam", "shunt_feedback.spice")
+    assert_lands("s11_term_db", found["s11_term_db"], worst(s11, feedback, 1e8, 2e9))
+
+
+@pytest.mark.parametrize("temp", [27, 85])
+def test_noise_figure_of_an_attenuator(temp):
+    assert_lands("nf_db", measure("noise", "attenuator.spice", temp)["nf_db"], noise_figure_db(temp))
+
+
+def test_iip3_of_a_cubic():
+    assert_lands("iip3_dbm", measure("ip3", "cubic.spice")["iip3_dbm"], iip3_dbm())
+
+
+def test_iip3_floor_of_a_linear_network():
+    assert measure("ip3", "shunt_feedback.spice")["iip3_dbm"] > 40
+
+
+# Deliberately wrong twins must miss
+
+def test_noise_figure_referred_to_the_circuit_temperature_misses():
+    twin = [("let t0 = 290", "let t0 = 358.15")]
+    found = measure("noise", "attenuator.spice", 85, twin)["nf_db"]
+    assert_lands("nf_db", found, noise_figure_db(85, 358.15))
+    assert_misses("nf_db", found, noise_figure_db(85))
+
+
+def test_noise_figure_referred_to_300_kelvin_moves_by_the_hand_amount():
+    # A 300 K reference can shift NF by 10 log10(300/290) = 0.147 dB at most, inside the 0.2 dB tolerance.
+    found = measure("noise", "attenuator.spice", 85, [("let t0 = 290", "let t0 = 300")])["nf_db"]
+    assert abs(found - noise_figure_db(85, 300)) < 0.01
+    assert noise_figure_db(85) - found > 0.1
+
+
+def test_input_match_read_from_the_terminated_two_port_misses():
+    twin = [("let s11db = db(mag(2*(v(bp)-v(bn))/v(src) - 1) + 1e-20)", "let s11db = db(mag(ac1.s11) + 1e-20)")]
+    found = measure("ac", "shunt_feedback.spice", patches=twin)["s11_db"]
+    assert_misses("s11_db", found, worst(operating_reflection, feedback, 1e8, 2e9))
+
+
+def test_reflection_at_the_swapped_port_misses():
+    twin = [("let s11term = db(mag(ac1.s11) + 1e-20)", "let s11term = db(mag(s22) + 1e-20)")]
+    found = measure("ac", "shunt_feedback.spice", patches=twin)["s11_term_db"]
+    assert_lands("s11_term_db", found, worst(s22, feedback, 1e8, 2e9))
+    assert_misses("s11_term_db", found, worst(s11, feedback, 1e8, 2e9))
+
+
+def test_isolation_at_the_swapped_port_misses():
+    twin = [("let s12db = db(mag(s12) + 1e-20)", "let s12db = db(mag(ac1.s21) + 1e-20)")]
+    found = measure("ac", "shunt_feedback.spice", patches=twin)["s12_db"]
+    assert_lands("s12_db", found, worst(s21, feedback, 1e8, 1e10))
+    assert_misses("s12_db", found, worst(s12, feedback, 1e8, 1e10))
+
+
+def test_iip3_with_the_tone_taken_twice_as_large_misses():
+    twin = [(PIN_LINE, PIN_LINE.replace("ain^2", "(2*ain)^2"))]
+    found = measure("ip3", "cubic.spice", patches=twin)["iip3_dbm"]
+    assert_lands("iip3_dbm", found, iip3_dbm() + 20 * math.log10(2))
+    assert_misses("iip3_dbm", found, iip3_dbm())
+
+
+# Tolerances
+
+@pytest.mark.parametrize("name,measured,hand,inside", [
+    ("nf_db", 3.1999, 3.0, True),
+    ("nf_db", 3.2001, 3.0, False),
+    ("s11_db", -10.1999, -10.0, True),
+    ("s11_db", -10.2001, -10.0, False),
+    ("iip3_dbm", -0.2001, 0.0, False),
+    ("bw_ghz", 2.0399, 2.0, True),
+    ("bw_ghz", 2.0401, 2.0, False),
+    ("idd_ma", 4.9001, 5.0, True),
+    ("idd_ma", 4.8999, 5.0, False),
+    ("k_min", 1.0201, 1.0, False),
+])
+def test_tolerance_edges(name, measured, hand, inside):
+    assert close_enough(name, measured, hand) == inside
+
+
+# Missing and garbled input
+
+@pytest.mark.parametrize("log,words", [
+    ("", "printed 0 times"),
+    ("nf = 3.0\n", "printed 0 times"),
+    ("nf_db = 3.0.1\n", "not a number"),
+    ("nf_db = \n", "not a number"),
+    ("nf_db = nan\n", "not a finite number"),
+    ("nf_db = 3.0\nnf_db = 3.1\n", "printed 2 times"),
+])
+def test_garbled_log(log, words):
+    with pytest.raises(BenchError, match=words):
+        figures(log, ["nf_db"])
+
+
+def test_missing_deck(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        measure("dc", "supply_load.spice", deck=tmp_path / "tb_dc.spice")
+
+
+def test_missing_network():
+    with pytest.raises(BenchError, match="missing"):
+        measure("dc", "nokit.spice")
+
+
+def test_network_with_other_ports(tmp_path):
+    network = tmp_path / "ports.spice"
+    network.write_text(".subckt lna INP INN OUTP OUTN VDD VSS\nr1 VDD VSS 1k\n.ends\n")
+    with pytest.raises(BenchError, match="has no .subckt lna"):
+        prepare(BENCHES / "tb_dc.spice", network)
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(BenchError, match="ngspice"):
+        measure("dc", "broken.spice")
+
+
+def test_failed_analysis_fails():
+    # No signal reaches the outputs, so the gain is zero and db refuses it.
+    with pytest.raises(BenchError, match="ngspice"):
+        measure("ac", "supply_load.spice")
+
+
+def test_deck_that_prints_nothing_fails():
+    with pytest.raises(BenchError, match="idd_ma printed 0 times"):
+        measure("dc", "supply_load.spice", patches=[("print idd_ma", "echo done")])
+
+
+def test_twin_that_finds_nothing_to_change_fails():
+    with pytest.raises(BenchError, match="0 times"):
+        measure("noise", "attenuator.spice", patches=[("let t0 = 273", "let t0 = 300")])
+
+
+def test_simulate_reports_an_unknown_command():
+    with pytest.raises(BenchError, match="ngspice"):
+        simulate("* unknown\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nfrobnicate\n.endc\n.end\n")
+
+
+# The decks as xschem writes them
+
+DECKS = ["tb_dc", "tb_ac", "tb_noise", "tb_sparam", "tb_ip3"]
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_reads_the_corner(name):
+    text = (BENCHES / f"{name}.spice").read_text()
+    assert re.search(r"(?m)^Vdd vdd GND \{vdd\}$", text)
+    assert re.search(r"(?m)^Ibias ibias GND \{ibias\}$", text)
+    assert not re.search(r"(?im)^\.(temp|lib|include)\b", text)
+    assert not re.search(r"(?im)^\.param\b.*\b(vdd|ibias|temp)\s*=", text)
+    assert re.search(r"(?m)^xdut inp inn outp outn ibias vdd GND lna$", text)
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_dut_copy_is_taken_out(name):
+    kept = without_dut((BENCHES / f"{name}.spice").read_text())
+    assert not re.search(r"(?im)^\.subckt lna\b", kept)
+    assert not re.search(r"(?im)sg13_lv_|rppd|rhigh|cap_cmim", kept)
+    assert re.search(r"(?m)^\.subckt bench_balun IN P N VSS$", kept)
+
+
+def test_cells_that_only_the_dut_calls_are_taken_out():
+    deck = "\n".join([
+        "* deck", "xdut a b c d e f 0 lna", "xsource s a b 0 bench_balun",
+        ".subckt lna INP INN OUTP OUTN IBIAS VDD VSS", "x1 OUTP INP VSS lomprim_nmos4", ".ends",
+        ".subckt lomprim_nmos4 D G S", "m1 D G S S nmos", ".ends",
+        ".subckt bench_balun IN P N VSS", "xinner P N half", ".ends",
+        ".subckt half A B", "r1 A B 50", ".ends", ".end"])
+    kept = without_dut(deck)
+    assert ".subckt lna" not in kept and "lomprim_nmos4" not in kept
+    assert ".subckt bench_balun" in kept and ".subckt half" in kept
+
+
+def test_deck_without_the_dut_fails():
+    with pytest.raises(BenchError, match="instantiates no lna"):
+        without_dut("* deck\nxsource s a b 0 bench_balun\n.end\n")
+
+
+def test_ip3_window_holds_whole_periods():
+    text = (BENCHES / "tb_ip3.spice").read_text()
+    stop, start = re.search(r"(?m)^tran \S+ (\S+)n (\S+)n \S+$", text).groups()
+    window_ns = float(stop) - float(start)
+    assert window_ns <= 100
+    for tone_ghz in (1.00, 1.01, 0.99, 1.02):
+        assert abs(tone_ghz * window_ns - round(tone_ghz * window_ns)) < 1e-6

@@ -24,7 +24,9 @@ Each command does its own set-up on a fresh machine (`scripts/setup.sh`).
 | `make test` | runs the project's own tests |
 
 `make` alone builds the views, and `make lock-check` compares `signoff/lna.limits.toml`
-with the locked file. `scripts/copy_lock.sh` copies the locked file in.
+with the locked file. `scripts/copy_lock.sh` copies the locked file in. `make study`
+runs the LNA's schematic corners, crossings and sweeps outside CI and writes
+`doc/reports/schematic_study.txt`.
 
 ## Layout of the repository
 
