@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LNA and its primitives was reviewed once before design work began.
+The design review of the plan found the failing cases below, before design work began.
 Each finding below is a failing case, with its severity, the fix taken in the plan
 (or the reason there is none), and the test or run that covers it. The status column
 says whether that test or run exists in this repository yet.
