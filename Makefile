@@ -1,6 +1,10 @@
 # lomprim build, tests and sign-off
 
 CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200
+SHIELD_CELLS := lomprim_shield lomprim_shield_vss
+CELLS += $(SHIELD_CELLS)
+CELLS += lomprim_slotcap
+CELLS += lomprim_cmim_ref lomprim_neutcap
 SCHEMATICS := $(CELLS) lna
 BENCHES := tb_dc tb_ac tb_noise tb_sparam tb_ip3 tb_op
 
@@ -65,6 +69,31 @@ study: setup netlists benches
 
 lock-check:
 	signoff lock
+
+# Strip shields against their parameter files, with KLayout's Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+build/gds/%.shield.json: layout/reference.tcl layout/lomprim_shield.tcl scripts/shield_params.tcl
+	@mkdir -p $(@D)
+	@tclsh scripts/shield_params.tcl $* $@
+	@echo "params   $@"
+
+.PHONY: shield-check
+shield-check: $(SHIELD_CELLS:%=build/gds/%.gds) $(SHIELD_CELLS:%=build/gds/%.shield.json)
+	@status=0; for cell in $(SHIELD_CELLS); do \
+		$(KLAYOUT_PYTHON) scripts/shield_check.py build/gds/$$cell.gds build/gds/$$cell.shield.json || status=1; \
+	done; exit $$status
+
+# Nets of the slotted capacitor, which signoff's lvs can't judge in an analog configuration
+.PHONY: slotcap-check
+slotcap-check: build/gds/lomprim_slotcap.gds
+	@$(KLAYOUT_PYTHON) scripts/slotcap_nets.py $<
+
+# Both branches of the neutralisation pair, equal within 1% on signoff's extracted netlist
+.PHONY: branch-match
+branch-match: build/gds/lomprim_neutcap.gds build/netlist/lomprim_neutcap.spice
+	@signoff extract signoff/lna.toml lomprim_neutcap
+	@$(PYTHON) scripts/branch_match.py build/extracted/lomprim_neutcap.spice
 
 clean:
 	rm -rf build

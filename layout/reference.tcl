@@ -2,6 +2,9 @@
 
 source [file join [file dirname [info script]] lomprim_mos.tcl]
 source [file join [file dirname [info script]] lomprim_guard_ring.tcl]
+source [file join [file dirname [info script]] lomprim_neutcap.tcl]
+source [file join [file dirname [info script]] lomprim_slotcap.tcl]
+source [file join [file dirname [info script]] lomprim_shield.tcl]
 
 namespace eval lomprim::reference {
     variable cells {
@@ -10,6 +13,11 @@ namespace eval lomprim::reference {
         lomprim_pmos16      {mos_in_ring {type p fingers 16 gate_ends 2}}
         lomprim_nmos4       {mos_in_ring {type n fingers 4 gate_ends 2}}
         lomprim_nmos200     {mos_in_ring {type n fingers 200 gate_ends 2 rows 5}}
+        lomprim_cmim_ref    {cap_with_ports {lomprim::cmim_ref::draw {c 100}}}
+        lomprim_neutcap     {cap_with_ports {lomprim::neutcap::draw {c 70.4 units 4}}}
+        lomprim_slotcap     {slotcap {}}
+        lomprim_shield      {shield_under_route {mode floating orientation h length 12 width 6}}
+        lomprim_shield_vss  {shield_under_route {mode vss orientation v length 12 width 6}}
     }
 
     # Clearance from the device to the inside of its ring
@@ -30,6 +38,42 @@ proc lomprim::reference::mos_in_ring {params} {
         lomprim::pin $name {*}[dict get $mos ports $name]
     }
     lomprim::pin [expr {$type eq "n" ? "VSS" : "VDD"}] {*}[dict get $ring ports B]
+}
+
+# A slotted capacitor alone; its shield strips float.
+proc lomprim::reference::slotcap {params} {
+    set cap [lomprim::slotcap::draw {*}$params]
+    foreach name {PLUS MINUS} {
+        lomprim::pin $name {*}[dict get $cap ports $name]
+    }
+}
+
+# A strip shield with a 2 um Metal3 signal route SIG across the strips, 1 um past both edges.
+proc lomprim::reference::shield_under_route {params} {
+    set shield [lomprim::shield::draw {*}$params]
+    set params [lomprim::shield::params {*}$params]
+    dict with params {}
+    if {$orientation eq "h"} {
+        set middle [expr {$x + $length / 2.0}]
+        set route [list [expr {$middle - 1.0}] [expr {$y - 1.0}] [expr {$middle + 1.0}] [expr {$y + $width + 1.0}]]
+    } else {
+        set middle [expr {$y + $width / 2.0}]
+        set route [list [expr {$x - 1.0}] [expr {$middle - 1.0}] [expr {$x + $length + 1.0}] [expr {$middle + 1.0}]]
+    }
+    lomprim::rect metal3 {*}$route
+    lomprim::pin SIG metal3 {*}$route
+    if {$mode eq "vss"} {
+        lomprim::pin VSS {*}[dict get $shield ports VSS]
+    }
+}
+
+# A capacitor generator's drawing with its ports labelled
+proc lomprim::reference::cap_with_ports {params} {
+    lassign $params generator values
+    set cap [$generator {*}$values]
+    dict for {name port} [dict get $cap ports] {
+        lomprim::pin $name {*}$port
+    }
 }
 
 proc lomprim::reference::build {cell path} {
