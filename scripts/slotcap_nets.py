@@ -2,79 +2,20 @@
 """Slotted capacitor net check: python3 scripts/slotcap_nets.py CELL.gds [CELL]"""
 
 import sys
-from pathlib import Path
 
-import klayout.db as db
+from layout_nets import METALS, CannotCheck, Nets, read_cell
 
-METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
-          "topmetal1": (126, 0)}
-VIAS = {"via1": ((19, 0), "metal1", "metal2"), "via2": ((29, 0), "metal2", "metal3"),
-        "via3": ((49, 0), "metal3", "metal4"), "via4": ((66, 0), "metal4", "metal5"),
-        "topvia1": ((125, 0), "metal5", "topmetal1")}
 PLATES = ("metal3", "metal4", "metal5")
 SHIELD = "metal1"
 PORTS = ("PLUS", "MINUS")
-
-# Magic writes labels on a metal's text purpose; KLayout's PCells use the pin purpose.
-LABEL_PURPOSES = (25, 2, 0)
-
-
-class CannotCheck(Exception):
-    pass
-
-
-def read_cell(path, name=None):
-    if not Path(path).is_file():
-        raise CannotCheck(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CannotCheck(f"GDS {path} is unreadable: {str(error).splitlines()[0]}") from None
-    if name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CannotCheck(f"GDS {path} has {len(tops)} top cells; name the cell")
-        return layout, tops[0]
-    cell = layout.cell(name)
-    if cell is None:
-        raise CannotCheck(f"GDS {path} has no cell {name}")
-    return layout, cell
-
-
-def extract(layout, cell):
-    """Nets across Metal1 to TopMetal1: (netlist, layers, labels by net cluster)."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {}
-    for name, (number, datatype) in {**METALS, **{via: spec[0] for via, spec in VIAS.items()}}.items():
-        layers[name] = l2n.make_layer(layout.layer(number, datatype), name)
-        l2n.connect(layers[name])
-    for via, (_, below, above) in VIAS.items():
-        l2n.connect(layers[via], layers[below])
-        l2n.connect(layers[via], layers[above])
-    l2n.extract_netlist()
-
-    labels = {}
-    for name, (number, _) in METALS.items():
-        for purpose in LABEL_PURPOSES:
-            index = layout.find_layer(number, purpose)
-            if index is None:
-                continue
-            for found in cell.begin_shapes_rec(index):
-                if not found.shape().is_text():
-                    continue
-                text = found.shape().text.transformed(found.trans())
-                net = l2n.probe_net(layers[name], db.DPoint(text.x, text.y) * layout.dbu)
-                if net is not None:
-                    labels.setdefault(net.cluster_id, set()).add(text.string)
-    return l2n, layers, labels
 
 
 def check(gds, name=None):
     """Findings (empty when clean) and a one-line summary; CannotCheck where the GDS can't be judged."""
     layout, cell = read_cell(gds, name)
-    l2n, layers, labels = extract(layout, cell)
-    circuit = l2n.netlist().top_circuit()
+    nets = Nets(layout, cell)
+    labels = nets.labels
+    circuit = nets.circuit()
     if circuit is None:
         raise CannotCheck(f"GDS {gds} holds no metal")
     findings = []
@@ -99,7 +40,7 @@ def check(gds, name=None):
     summary = {port: set() for port in PORTS}
     strips = 0
     for net in circuit.each_net():
-        held = {layer for layer in METALS if not l2n.shapes_of_net(net, layers[layer], True).is_empty()}
+        held = {layer for layer in METALS if not nets.shapes(net, layer).is_empty()}
         port = next((port for port, cluster in ports.items() if cluster == net.cluster_id), None)
         if port:
             summary[port] |= held
@@ -111,7 +52,7 @@ def check(gds, name=None):
             if net.cluster_id in labels:
                 findings.append(f"a Metal1 net outside the ports carries the label {', '.join(sorted(labels[net.cluster_id]))}")
         elif held & set(PLATES):
-            box = l2n.shapes_of_net(net, layers[sorted(held & set(PLATES))[0]], True).bbox()
+            box = nets.shapes(net, sorted(held & set(PLATES))[0]).bbox()
             findings.append(f"{' and '.join(sorted(held))} at ({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}) um "
                             "belongs to neither PLUS nor MINUS")
         else:

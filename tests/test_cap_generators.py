@@ -1,25 +1,10 @@
 """Parameter checks of the capacitor generators, run in tclsh and in Magic."""
 
-import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-
-
-def tcl_params(generator, params):
-    """Runs GENERATOR::params on PARAMS in tclsh; returns (accepted, message)."""
-    script = (
-        f"source {ROOT}/layout/lomprim_{generator}.tcl\n"
-        f"if {{[catch {{lomprim::{generator}::params {params}}} message]}} "
-        "{puts $message; exit 1}\nputs ok\n"
-    )
-    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
-    return run.returncode == 0, (run.stdout + run.stderr).strip()
-
+from generator_runs import ROOT, assert_limit, assert_refused, magic_cell
 
 def resolved(generator, params):
     """The plate's w and l, and C in fF, that GENERATOR::params gives for PARAMS."""
@@ -76,12 +61,7 @@ NEUTCAP_LIMITS = [
                          [("cmim_ref", *limit) for limit in CMIM_LIMITS]
                          + [("neutcap", *limit) for limit in NEUTCAP_LIMITS])
 def test_limit(generator, accepted, refused, words):
-    ok, message = tcl_params(generator, accepted)
-    assert ok, message
-    ok, message = tcl_params(generator, refused)
-    assert not ok
-    for word in words:
-        assert word in message
+    assert_limit(generator, accepted, refused, words)
 
 
 @pytest.mark.parametrize("generator,params,word", [
@@ -101,20 +81,7 @@ def test_limit(generator, accepted, refused, words):
     ("neutcap", "pitch 2", "unknown parameter 'pitch'"),
 ])
 def test_garbled(generator, params, word):
-    ok, message = tcl_params(generator, params)
-    assert not ok
-    assert word in message
-
-
-def magic_cap(tmp_path, generator, params):
-    gds = tmp_path / "test_cap.gds"
-    env = dict(os.environ, LOMPRIM_ROOT=str(ROOT), LOMPRIM_GDS=str(gds),
-               LOMPRIM_GENERATOR=generator, LOMPRIM_PARAMS=params)
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "tests/cases/cap_cell.tcl")],
-        env=env, capture_output=True, text=True, timeout=120, cwd=tmp_path,
-    )
-    return run, gds
+    assert_refused(generator, params, word)
 
 
 @pytest.mark.parametrize("generator,params", [
@@ -122,7 +89,7 @@ def magic_cap(tmp_path, generator, params):
     ("neutcap", "units 8 c 140 x 0.5 y 0.5"),
 ])
 def test_magic_writes_gds(tmp_path, generator, params):
-    run, gds = magic_cap(tmp_path, generator, params)
+    run, gds = magic_cell(tmp_path, generator, params)
     assert run.returncode == 0, run.stderr
     assert gds.stat().st_size > 0
 
@@ -133,7 +100,7 @@ def test_magic_writes_gds(tmp_path, generator, params):
     ("neutcap", "arrangement {AABB AABB}", "not common-centroid"),
 ])
 def test_magic_refuses_without_gds(tmp_path, generator, params, word):
-    run, gds = magic_cap(tmp_path, generator, params)
+    run, gds = magic_cell(tmp_path, generator, params)
     assert run.returncode != 0
     assert word in run.stderr
     assert not gds.exists()

@@ -1,25 +1,8 @@
 """Parameter checks of the layout generators, run in tclsh and in Magic."""
 
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-
-
-def tcl_params(generator, params):
-    """Runs GENERATOR::params on PARAMS in tclsh; returns (accepted, message)."""
-    script = (
-        f"source {ROOT}/layout/lomprim_{generator}.tcl\n"
-        f"if {{[catch {{lomprim::{generator}::params {params}}} message]}} "
-        "{puts $message; exit 1}\nputs ok\n"
-    )
-    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
-    return run.returncode == 0, (run.stdout + run.stderr).strip()
-
+from generator_runs import ROOT, assert_limit, assert_refused, magic, magic_cell
 
 # Each limit: the last value accepted and the first refused, with words the message must hold
 MOS_LIMITS = [
@@ -37,12 +20,7 @@ MOS_LIMITS = [
 
 @pytest.mark.parametrize("accepted,refused,words", MOS_LIMITS)
 def test_mos_limit(accepted, refused, words):
-    ok, message = tcl_params("mos", accepted)
-    assert ok, message
-    ok, message = tcl_params("mos", refused)
-    assert not ok
-    for word in words:
-        assert word in message
+    assert_limit("mos", accepted, refused, words)
 
 
 @pytest.mark.parametrize("params,word", [
@@ -53,9 +31,7 @@ def test_mos_limit(accepted, refused, words):
     ("w", "name value pairs"),
 ])
 def test_mos_garbled(params, word):
-    ok, message = tcl_params("mos", params)
-    assert not ok
-    assert word in message
+    assert_refused("mos", params, word)
 
 
 RING_LIMITS = [
@@ -67,12 +43,7 @@ RING_LIMITS = [
 
 @pytest.mark.parametrize("accepted,refused,words", RING_LIMITS)
 def test_ring_limit(accepted, refused, words):
-    ok, message = tcl_params("guard_ring", accepted)
-    assert ok, message
-    ok, message = tcl_params("guard_ring", refused)
-    assert not ok
-    for word in words:
-        assert word in message
+    assert_limit("guard_ring", accepted, refused, words)
 
 
 @pytest.mark.parametrize("params,word", [
@@ -81,23 +52,11 @@ def test_ring_limit(accepted, refused, words):
     ("depth 2", "unknown parameter 'depth'"),
 ])
 def test_ring_garbled(params, word):
-    ok, message = tcl_params("guard_ring", params)
-    assert not ok
-    assert word in message
-
-
-def magic_mos(tmp_path, params):
-    gds = tmp_path / "test_mos.gds"
-    env = dict(os.environ, LOMPRIM_ROOT=str(ROOT), LOMPRIM_GDS=str(gds), LOMPRIM_PARAMS=params)
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "tests/cases/mos_cell.tcl")],
-        env=env, capture_output=True, text=True, timeout=120, cwd=tmp_path,
-    )
-    return run, gds
+    assert_refused("guard_ring", params, word)
 
 
 def test_magic_writes_gds(tmp_path):
-    run, gds = magic_mos(tmp_path, "type p fingers 6 rows 2")
+    run, gds = magic_cell(tmp_path, "mos", "type p fingers 6 rows 2")
     assert run.returncode == 0, run.stderr
     assert gds.stat().st_size > 0
 
@@ -108,7 +67,7 @@ def test_magic_writes_gds(tmp_path):
     ("fingers 10 rows 4", "rows = 4"),
 ])
 def test_magic_refuses_without_gds(tmp_path, params, word):
-    run, gds = magic_mos(tmp_path, params)
+    run, gds = magic_cell(tmp_path, "mos", params)
     assert run.returncode != 0
     assert word in run.stderr
     assert not gds.exists()
@@ -116,11 +75,7 @@ def test_magic_refuses_without_gds(tmp_path, params, word):
 
 def test_reference_build_refuses_unknown_cell(tmp_path):
     gds = tmp_path / "nokit.gds"
-    env = dict(os.environ, LOMPRIM_CELL="nokit_cell", LOMPRIM_GDS=str(gds))
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "layout/build.tcl")],
-        env=env, capture_output=True, text=True, timeout=120, cwd=tmp_path,
-    )
+    run = magic(tmp_path, ROOT / "layout/build.tcl", LOMPRIM_CELL="nokit_cell", LOMPRIM_GDS=str(gds))
     assert run.returncode != 0
     assert "no reference instance named 'nokit_cell'" in run.stderr
     assert not gds.exists()

@@ -5,13 +5,12 @@ import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+from generator_runs import ROOT, magic, magic_cell
+
 PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
 
 METAL1, VIA1, METAL2, VIA2, METAL3, CONT, GATPOLY = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (6, 0), (5, 0)
@@ -28,12 +27,7 @@ def run_check(gds, params):
 
 
 def magic_shield(folder, params):
-    gds = folder / "test_shield.gds"
-    env = dict(os.environ, LOMPRIM_ROOT=str(ROOT), LOMPRIM_GDS=str(gds), LOMPRIM_PARAMS=params)
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "tests/cases/shield_cell.tcl")],
-        env=env, capture_output=True, text=True, timeout=120, cwd=folder,
-    )
+    run, gds = magic_cell(folder, "shield", params)
     return run, gds, gds.with_suffix(".shield.json")
 
 
@@ -184,9 +178,7 @@ def test_tied_shield_without_vss_label(built, tmp_path):
 def test_reference_instances_pass(tmp_path):
     for cell in ("lomprim_shield", "lomprim_shield_vss"):
         gds, record = tmp_path / f"{cell}.gds", tmp_path / f"{cell}.shield.json"
-        env = dict(os.environ, LOMPRIM_CELL=cell, LOMPRIM_GDS=str(gds))
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "layout/build.tcl")],
-                             env=env, capture_output=True, text=True, timeout=120, cwd=tmp_path)
+        run = magic(tmp_path, ROOT / "layout/build.tcl", LOMPRIM_CELL=cell, LOMPRIM_GDS=str(gds))
         assert run.returncode == 0, run.stderr
         run = subprocess.run(["tclsh", str(ROOT / "scripts/shield_params.tcl"), cell, str(record)],
                              capture_output=True, text=True, timeout=60)

@@ -1,24 +1,11 @@
 """Parameter checks of the strip shield generator, in tclsh and in Magic."""
 
 import json
-import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-
-
-def tcl(script):
-    run = subprocess.run(["tclsh"], input=f"source {ROOT}/layout/lomprim_shield.tcl\n{script}",
-                         capture_output=True, text=True, timeout=60)
-    return run.returncode == 0, (run.stdout + run.stderr).strip()
-
-
-def params(given):
-    return tcl(f"if {{[catch {{lomprim::shield::params {given}}} message]}} {{puts $message; exit 1}}\nputs ok\n")
+from generator_runs import ROOT, assert_limit, assert_refused, magic_cell, tcl
 
 
 # Each limit: the last value accepted and the first refused, with words the message must hold
@@ -38,12 +25,7 @@ LIMITS = [
 
 @pytest.mark.parametrize("accepted,refused,words", LIMITS)
 def test_limit(accepted, refused, words):
-    ok, message = params(accepted)
-    assert ok, message
-    ok, message = params(refused)
-    assert not ok
-    for word in words:
-        assert word in message
+    assert_limit("shield", accepted, refused, words)
 
 
 @pytest.mark.parametrize("given,word", [
@@ -55,9 +37,7 @@ def test_limit(accepted, refused, words):
     ("width", "name value pairs"),
 ])
 def test_garbled(given, word):
-    ok, message = params(given)
-    assert not ok
-    assert word in message
+    assert_refused("shield", given, word)
 
 
 @pytest.mark.parametrize("given,count,first,last", [
@@ -67,6 +47,7 @@ def test_garbled(given, word):
 ])
 def test_strips(given, count, first, last):
     ok, message = tcl(
+        "shield",
         f"set strips [lomprim::shield::strips [lomprim::shield::params {given}]]\n"
         "puts [llength $strips]\n"
         "foreach end [list [lindex $strips 0] [lindex $strips end]] {"
@@ -78,7 +59,7 @@ def test_strips(given, count, first, last):
 
 def test_record(tmp_path):
     path = tmp_path / "shield.json"
-    ok, message = tcl(f"lomprim::shield::record {path} nokit_cell mode vss pitch 0.7\n")
+    ok, message = tcl("shield", f"lomprim::shield::record {path} nokit_cell mode vss pitch 0.7\n")
     assert ok, message
     record = json.loads(path.read_text())
     assert record["cell"] == "nokit_cell"
@@ -87,19 +68,14 @@ def test_record(tmp_path):
 
 def test_record_refuses_bad_params(tmp_path):
     path = tmp_path / "shield.json"
-    ok, message = tcl(f"if {{[catch {{lomprim::shield::record {path} c pitch 0.2}} m]}} {{puts $m; exit 1}}\n")
+    ok, message = tcl("shield", f"if {{[catch {{lomprim::shield::record {path} c pitch 0.2}} m]}} {{puts $m; exit 1}}\n")
     assert not ok
     assert "pitch = 0.2" in message
     assert not path.exists()
 
 
 def magic_shield(tmp_path, given):
-    gds = tmp_path / "test_shield.gds"
-    env = dict(os.environ, LOMPRIM_ROOT=str(ROOT), LOMPRIM_GDS=str(gds), LOMPRIM_PARAMS=given)
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "tests/cases/shield_cell.tcl")],
-        env=env, capture_output=True, text=True, timeout=120, cwd=tmp_path,
-    )
+    run, gds = magic_cell(tmp_path, "shield", given)
     return run, gds, gds.with_suffix(".shield.json")
 
 

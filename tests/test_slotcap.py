@@ -1,30 +1,17 @@
 """lomprim_slotcap: parameter limits, the Magic build and the net check."""
 
-import os
 import subprocess
 import sys
-from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+from generator_runs import ROOT, assert_limit, assert_refused, magic, magic_cell
+
 NETS = ROOT / "scripts/slotcap_nets.py"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import slotcap_nets  # noqa: E402
-
-db = slotcap_nets.db
-
-
-def tcl_params(params):
-    script = (
-        f"source {ROOT}/layout/lomprim_slotcap.tcl\n"
-        f"if {{[catch {{lomprim::slotcap::params {params}}} message]}} "
-        "{puts $message; exit 1}\nputs ok\n"
-    )
-    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
-    return run.returncode == 0, (run.stdout + run.stderr).strip()
 
 
 # Each limit: the last value accepted and the first refused, with words the message must hold
@@ -52,12 +39,7 @@ LIMITS = [
 
 @pytest.mark.parametrize("accepted,refused,words", LIMITS)
 def test_limit(accepted, refused, words):
-    ok, message = tcl_params(accepted)
-    assert ok, message
-    ok, message = tcl_params(refused)
-    assert not ok
-    for word in words:
-        assert word in message
+    assert_limit("slotcap", accepted, refused, words)
 
 
 @pytest.mark.parametrize("params,word", [
@@ -70,24 +52,7 @@ def test_limit(accepted, refused, words):
     ("slot_w", "name value pairs"),
 ])
 def test_garbled(params, word):
-    ok, message = tcl_params(params)
-    assert not ok
-    assert word in message
-
-
-def magic(tmp_path, script, env):
-    run = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-        env=dict(os.environ, **env), capture_output=True, text=True, timeout=180, cwd=tmp_path,
-    )
-    return run
-
-
-def magic_slotcap(tmp_path, params):
-    gds = tmp_path / "test_slotcap.gds"
-    run = magic(tmp_path, ROOT / "tests/cases/slotcap_cell.tcl",
-                {"LOMPRIM_ROOT": str(ROOT), "LOMPRIM_GDS": str(gds), "LOMPRIM_PARAMS": params})
-    return run, gds
+    assert_refused("slotcap", params, word)
 
 
 @pytest.mark.parametrize("params,word", [
@@ -96,7 +61,7 @@ def magic_slotcap(tmp_path, params):
     ("w", "name value pairs"),
 ])
 def test_magic_refuses_without_gds(tmp_path, params, word):
-    run, gds = magic_slotcap(tmp_path, params)
+    run, gds = magic_cell(tmp_path, "slotcap", params)
     assert run.returncode != 0
     assert word in run.stderr
     assert not gds.exists()
@@ -107,7 +72,7 @@ def reference(tmp_path_factory):
     """The reference instance as layout/build.tcl writes it."""
     folder = tmp_path_factory.mktemp("slotcap")
     gds = folder / "lomprim_slotcap.gds"
-    run = magic(folder, ROOT / "layout/build.tcl", {"LOMPRIM_CELL": "lomprim_slotcap", "LOMPRIM_GDS": str(gds)})
+    run = magic(folder, ROOT / "layout/build.tcl", LOMPRIM_CELL="lomprim_slotcap", LOMPRIM_GDS=str(gds))
     assert run.returncode == 0, run.stderr
     return gds
 
@@ -119,7 +84,7 @@ def test_reference_nets(reference):
 
 
 def test_two_plates_nets(tmp_path):
-    run, gds = magic_slotcap(tmp_path, "plates 2")
+    run, gds = magic_cell(tmp_path, "slotcap", "plates 2")
     assert run.returncode == 0, run.stderr
     findings, text = slotcap_nets.check(gds)
     assert findings == [], findings
