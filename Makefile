@@ -5,8 +5,10 @@ SHIELD_CELLS := lomprim_shield lomprim_shield_vss
 CELLS += $(SHIELD_CELLS)
 CELLS += lomprim_slotcap
 CELLS += lomprim_cmim_ref lomprim_neutcap
+CELLS += lomprim_diffpair
 SCHEMATICS := $(CELLS) lna
 BENCHES := tb_dc tb_ac tb_noise tb_sparam tb_ip3 tb_op
+BENCHES += tb_diffpair
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -94,6 +96,33 @@ slotcap-check: build/gds/lomprim_slotcap.gds
 branch-match: build/gds/lomprim_neutcap.gds build/netlist/lomprim_neutcap.spice
 	@signoff extract signoff/lna.toml lomprim_neutcap
 	@$(PYTHON) scripts/branch_match.py build/extracted/lomprim_neutcap.spice
+
+# C, series R and Q of the slotted capacitor and the MIM reference against hand estimates.
+# The script exits 1 on a miss and 2 when it cannot run; make reports either as its own exit 2.
+SLOTCAP_RUN := build/sim/slotcap_analysis
+
+$(SLOTCAP_RUN)/params.json: layout/reference.tcl layout/lomprim_slotcap.tcl layout/lomprim_cmim_ref.tcl scripts/slotcap_params.tcl
+	@tclsh scripts/slotcap_params.tcl $@
+	@echo "params   $@"
+
+.PHONY: slotcap-analysis
+slotcap-analysis: build/gds/lomprim_slotcap.gds build/gds/lomprim_cmim_ref.gds \
+		build/netlist/lomprim_slotcap.spice build/netlist/lomprim_cmim_ref.spice $(SLOTCAP_RUN)/params.json
+	@signoff extract signoff/lna.toml lomprim_slotcap lomprim_cmim_ref || exit 2
+	@$(PYTHON) scripts/slotcap_analysis.py --params $(SLOTCAP_RUN)/params.json --run $(SLOTCAP_RUN) \
+		--slotcap build/extracted/lomprim_slotcap.spice --cmim build/extracted/lomprim_cmim_ref.spice
+
+# Rg and Cgd of both gate-end variants against hand values, then the LNA-sized device measured only.
+# The script exits 1 on a miss and 2 when it cannot run.
+GATE_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_nmos200
+
+.PHONY: gate-analysis
+gate-analysis: $(GATE_CELLS:%=build/gds/%.gds) $(GATE_CELLS:%=build/netlist/%.spice)
+	@signoff extract signoff/lna.toml $(GATE_CELLS) || exit 2
+	@$(PYTHON) scripts/gate_analysis.py --runs build/sim/gate_analysis \
+		--two-ended build/extracted/lomprim_nmos16.spice --one-ended build/extracted/lomprim_nmos16_1end.spice
+	@$(PYTHON) scripts/gate_analysis.py --runs build/sim/gate_analysis --measure-only \
+		--two-ended build/extracted/lomprim_nmos200.spice
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ namespace eval lomprim::mos {
     }
 
     # Generator limits
-    variable min_w 0.35
+    variable min_w 0.47
     variable min_l 0.13
     variable max_w 10.0
     variable max_l 10.0
@@ -25,14 +25,12 @@ namespace eval lomprim::mos {
     variable well_over_pdiff 0.31
 }
 
-proc lomprim::mos::params {args} {
-    variable defaults
+# Device type, finger width and length, shared with the pair generator
+proc lomprim::mos::check_device {type w l} {
     variable min_w
     variable min_l
     variable max_w
     variable max_l
-    set params [lomprim::merge $defaults $args]
-    dict with params {}
     if {$type ni {n p}} {
         lomprim::fail "type must be n or p, got '$type'"
     }
@@ -48,6 +46,13 @@ proc lomprim::mos::params {args} {
             lomprim::fail "$name = $value um is not a multiple of 0.01 um"
         }
     }
+}
+
+proc lomprim::mos::params {args} {
+    variable defaults
+    set params [lomprim::merge $defaults $args]
+    dict with params {}
+    check_device $type $w $l
     lomprim::whole fingers $fingers 1
     lomprim::whole rows $rows 1
     lomprim::whole dummies $dummies 0
@@ -72,13 +77,71 @@ proc lomprim::mos::row_rect {frame layer x0 y0 x1 y1} {
     }
 }
 
-proc lomprim::mos::draw {args} {
+# Column and finger positions of a row starting at x
+proc lomprim::mos::plan {x l polys} {
     variable cont
-    variable cont_space
     variable cont_to_gate
     variable active_over_cont
     variable column_m1
+    set pitch [expr {$l + 2 * $cont_to_gate + $cont}]
+    for {set i 0} {$i <= $polys} {incr i} {
+        lappend column_x [expr {$x + $active_over_cont + $i * $pitch}]
+    }
+    for {set j 0} {$j < $polys} {incr j} {
+        lappend centre_x [expr {[lindex $column_x $j] + $cont + $cont_to_gate + $l / 2.0}]
+    }
+    set half_m1 [expr {$column_m1 / 2.0}]
+    dict create pitch $pitch column_x $column_x centre_x $centre_x \
+        diff_x1 [expr {[lindex $column_x end] + $cont + $active_over_cont}] \
+        bus_x0 [expr {[lindex $column_x 0] + $cont / 2.0 - $half_m1}] \
+        bus_x1 [expr {[lindex $column_x end] + $cont / 2.0 + $half_m1}]
+}
+
+# Contact stack centred in the finger width, as row coordinates
+proc lomprim::mos::contact_stack {w} {
+    variable cont
+    variable cont_space
+    variable active_over_cont
+    set stack [expr {int(floor(($w - 2 * $active_over_cont + $cont_space) / ($cont + $cont_space) + 1e-9))}]
+    set stack_h [expr {$stack * $cont + ($stack - 1) * $cont_space}]
+    set stack_y0 [lomprim::snap [expr {($w - $stack_h) / 2.0}]]
+    list $stack_y0 [expr {$stack_y0 + $stack_h}]
+}
+
+# Diffusion contacts, Metal1 strap and Via1 of one column
+proc lomprim::mos::column {frame diffc column_x stack w} {
+    variable cont
+    variable column_m1
     variable via_region
+    lassign $stack stack_y0 stack_y1
+    set cx [expr {$column_x + $cont / 2.0}]
+    set half_m1 [expr {$column_m1 / 2.0}]
+    set half_via [expr {$via_region / 2.0}]
+    row_rect $frame $diffc $column_x $stack_y0 [expr {$column_x + $cont}] $stack_y1
+    row_rect $frame metal1 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
+    row_rect $frame v1 [expr {$cx - $half_via}] 0.065 [expr {$cx + $half_via}] [expr {$w - 0.065}]
+}
+
+# Dummy finger whose gate pad, below the row at bottom, lands on a Metal2 bus with Via1
+proc lomprim::mos::dummy_gate {frame cx l w bottom} {
+    variable via_region
+    set half_pad [expr {max(0.15, $l / 2.0)}]
+    set half_via [expr {$via_region / 2.0}]
+    row_rect $frame poly [expr {$cx - $l / 2.0}] $bottom [expr {$cx + $l / 2.0}] [expr {$w + 0.18}]
+    row_rect $frame poly [expr {$cx - $half_pad}] $bottom [expr {$cx + $half_pad}] [expr {$bottom + 0.30}]
+    row_rect $frame pc [expr {$cx - 0.08}] [expr {$bottom + 0.07}] [expr {$cx + 0.08}] [expr {$bottom + 0.23}]
+    row_rect $frame metal1 [expr {$cx - 0.16}] [expr {$bottom + 0.005}] [expr {$cx + 0.16}] [expr {$bottom + 0.295}]
+    row_rect $frame v1 [expr {$cx - $half_via}] [expr {$bottom + 0.05}] [expr {$cx + $half_via}] [expr {$bottom + 0.25}]
+}
+
+# Diffusion and its contact for a device type
+proc lomprim::mos::diffusion {type} {
+    expr {$type eq "n" ? {ndiff ndc} : {pdiff pdc}}
+}
+
+proc lomprim::mos::draw {args} {
+    variable cont
+    variable column_m1
     variable region
     variable bus_gap
     variable well_over_pdiff
@@ -86,31 +149,18 @@ proc lomprim::mos::draw {args} {
     set params [params {*}$args]
     dict with params {}
 
-    if {$type eq "n"} {
-        lassign {ndiff ndc} diff diffc
-    } else {
-        lassign {pdiff pdc} diff diffc
-    }
+    lassign [lomprim::mos::diffusion $type] diff diffc
 
-    set pitch [expr {$l + 2 * $cont_to_gate + $cont}]
     set per_row [expr {$fingers / $rows}]
     set polys [expr {$per_row + 2 * $dummies}]
     set columns [expr {$polys + 1}]
     set half_pad [expr {max(0.15, $l / 2.0)}]
     set half_m1 [expr {$column_m1 / 2.0}]
-    set half_via [expr {$via_region / 2.0}]
 
     # Horizontal plan
     set diff_x0 $x
-    for {set i 0} {$i < $columns} {incr i} {
-        lappend column_x [expr {$x + $active_over_cont + $i * $pitch}]
-    }
-    set diff_x1 [expr {[lindex $column_x end] + $cont + $active_over_cont}]
-    for {set j 0} {$j < $polys} {incr j} {
-        lappend centre_x [expr {[lindex $column_x $j] + $cont + $cont_to_gate + $l / 2.0}]
-    }
-    set bus_x0 [expr {[lindex $column_x 0] + $cont / 2.0 - $half_m1}]
-    set bus_x1 [expr {[lindex $column_x end] + $cont / 2.0 + $half_m1}]
+    set plan [plan $x $l $polys]
+    dict with plan {}
     set gate_spine_x1 [expr {$bus_x0 - 0.18}]
     set gate_spine_x0 [expr {$gate_spine_x1 - 0.30}]
     set first [expr {$dummies}]
@@ -122,11 +172,7 @@ proc lomprim::mos::draw {args} {
         lappend role [expr {$k % 2 ? "D" : "S"}]
     }
 
-    # Contact stack centred in the finger width
-    set stack [expr {int(floor(($w - 2 * $active_over_cont + $cont_space) / ($cont + $cont_space) + 1e-9))}]
-    set stack_h [expr {$stack * $cont + ($stack - 1) * $cont_space}]
-    set stack_y0 [lomprim::snap [expr {($w - $stack_h) / 2.0}]]
-    set stack_y1 [expr {$stack_y0 + $stack_h}]
+    set stack [contact_stack $w]
 
     set gate_rows {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -141,11 +187,7 @@ proc lomprim::mos::draw {args} {
             set px0 [expr {$cx - $l / 2.0}]
             set px1 [expr {$cx + $l / 2.0}]
             if {$j < $first || $j > $last} {
-                row_rect $frame poly $px0 -0.80 $px1 [expr {$w + 0.18}]
-                row_rect $frame poly [expr {$cx - $half_pad}] -0.80 [expr {$cx + $half_pad}] -0.50
-                row_rect $frame pc [expr {$cx - 0.08}] -0.73 [expr {$cx + 0.08}] -0.57
-                row_rect $frame metal1 [expr {$cx - 0.16}] -0.795 [expr {$cx + 0.16}] -0.505
-                row_rect $frame v1 [expr {$cx - $half_via}] -0.75 [expr {$cx + $half_via}] -0.55
+                dummy_gate $frame $cx $l $w -0.80
                 continue
             }
             set bottom [expr {$gate_ends == 2 ? -0.39 : -0.18}]
@@ -173,9 +215,7 @@ proc lomprim::mos::draw {args} {
         # Source and drain columns up to their buses
         for {set i 0} {$i < $columns} {incr i} {
             set cx [expr {[lindex $column_x $i] + $cont / 2.0}]
-            row_rect $frame $diffc [lindex $column_x $i] $stack_y0 [expr {[lindex $column_x $i] + $cont}] $stack_y1
-            row_rect $frame metal1 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
-            row_rect $frame v1 [expr {$cx - $half_via}] 0.065 [expr {$cx + $half_via}] [expr {$w - 0.065}]
+            column $frame $diffc [lindex $column_x $i] $stack $w
             if {[lindex $role $i] eq "D"} {
                 row_rect $frame metal2 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w + 0.5}]
             } else {

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] lomprim_guard_ring.tcl]
 source [file join [file dirname [info script]] lomprim_neutcap.tcl]
 source [file join [file dirname [info script]] lomprim_slotcap.tcl]
 source [file join [file dirname [info script]] lomprim_shield.tcl]
+source [file join [file dirname [info script]] lomprim_diffpair.tcl]
 
 namespace eval lomprim::reference {
     variable cells {
@@ -18,6 +19,7 @@ namespace eval lomprim::reference {
         lomprim_slotcap     {slotcap {}}
         lomprim_shield      {shield_under_route {mode floating orientation h length 12 width 6}}
         lomprim_shield_vss  {shield_under_route {mode vss orientation v length 12 width 6}}
+        lomprim_diffpair    {diffpair_in_ring {type n w 1.0 l 0.13 fingers 8 pattern ABBA}}
     }
 
     # Clearance from the device to the inside of its ring
@@ -36,6 +38,22 @@ proc lomprim::reference::mos_in_ring {params} {
         inner_h [lomprim::snap [expr {$y1 - $y0 + 2 * $ring_margin}]]]
     foreach name {D G S} {
         lomprim::pin $name {*}[dict get $mos ports $name]
+    }
+    lomprim::pin [expr {$type eq "n" ? "VSS" : "VDD"}] {*}[dict get $ring ports B]
+}
+
+# A differential pair in its ring, tied as the MOS primitive's
+proc lomprim::reference::diffpair_in_ring {params} {
+    variable ring_margin
+    set pair [lomprim::diffpair::draw {*}$params]
+    lassign [dict get $pair bbox] x0 y0 x1 y1
+    set type [dict get [lomprim::diffpair::params {*}$params] type]
+    set ring [lomprim::guard_ring::draw type [expr {$type eq "n" ? "p" : "n"}] \
+        x [lomprim::snap [expr {$x0 - $ring_margin}]] y [lomprim::snap [expr {$y0 - $ring_margin}]] \
+        inner_w [lomprim::snap [expr {$x1 - $x0 + 2 * $ring_margin}]] \
+        inner_h [lomprim::snap [expr {$y1 - $y0 + 2 * $ring_margin}]]]
+    foreach name {DA DB GA GB S} {
+        lomprim::pin $name {*}[dict get $pair ports $name]
     }
     lomprim::pin [expr {$type eq "n" ? "VSS" : "VDD"}] {*}[dict get $ring ports B]
 }

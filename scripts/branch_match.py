@@ -7,21 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+from spice_netlist import NetlistError, Nets, parameters, read_subckt, spice_value
+
 BRANCHES = (("INP", "OUTN"), ("INN", "OUTP"))
 LIMIT_PCT = 1.0
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not match:
-        raise NetlistError(f"'{text}' is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def kit_cmim(models):
@@ -38,71 +27,6 @@ def kit_cmim(models):
     if not carea or not cperi:
         raise NetlistError(f"no cap_carea at cap_typ or no cmim_core CJSW under {models}")
     return spice_value(carea.group(1)), spice_value(cperi.group(1))
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subckt(path, cell):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"netlist not readable: {error}") from error
-    body, ports, inside = [], None, False
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            if ports is not None:
-                raise NetlistError(f"two subcircuits named {cell}")
-            ports, inside = words[2:], True
-        elif head == ".ends" and inside:
-            inside = False
-        elif inside:
-            body.append(words)
-    if ports is None:
-        raise NetlistError(f"no .subckt {cell} in {path}")
-    if inside:
-        raise NetlistError(f".subckt {cell} has no .ends")
-    return ports, body
-
-
-class Nets:
-    """Nodes joined through wiring resistors are one net."""
-
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, node):
-        self.parent.setdefault(node, node)
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
-
-    def join(self, a, b):
-        self.parent[self.find(a)] = self.find(b)
-
-
-def parameters(words):
-    found = {}
-    for word in words:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            found[key.lower()] = spice_value(value)
-    return found
 
 
 def branch_capacitance(path, cell, models):

@@ -6,14 +6,14 @@ from generator_runs import ROOT, assert_limit, assert_refused, magic, magic_cell
 
 # Each limit: the last value accepted and the first refused, with words the message must hold
 MOS_LIMITS = [
-    ("w 0.35", "w 0.34", ["w = 0.34", "0.35"]),
+    ("w 0.47", "w 0.46", ["w = 0.46", "0.47"]),
     ("l 0.13", "l 0.12", ["l = 0.12", "0.13"]),
     ("w 10.0", "w 10.01", ["w = 10.01", "10.0"]),
     ("fingers 1 rows 1", "fingers 0", ["fingers", "at least 1"]),
     ("fingers 16 rows 4", "fingers 16 rows 3", ["rows = 3", "fingers = 16"]),
     ("gate_ends 1", "gate_ends 3", ["gate_ends", "'3'"]),
     ("dummies 0", "dummies -1", ["dummies", "at least 0"]),
-    ("w 0.36", "w 0.355", ["w = 0.355", "0.01"]),
+    ("w 0.48", "w 0.475", ["w = 0.475", "0.01"]),
     ("x 0.005", "x 0.0025", ["x", "grid"]),
 ]
 
@@ -62,7 +62,7 @@ def test_magic_writes_gds(tmp_path):
 
 
 @pytest.mark.parametrize("params,word", [
-    ("w 0.34", "w = 0.34"),
+    ("w 0.46", "w = 0.46"),
     ("type nokit", "type must be n or p"),
     ("fingers 10 rows 4", "rows = 4"),
 ])

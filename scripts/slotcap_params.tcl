@@ -1,0 +1,56 @@
+# Geometry of the slotted capacitor and MIM reference instances: tclsh scripts/slotcap_params.tcl PATH
+
+source [file join [file dirname [info script]] .. layout reference.tcl]
+
+proc json_object {values} {
+    set fields {}
+    dict for {name value} $values {
+        if {![string is double -strict $value]} {
+            lomprim::fail "$name = '$value' is not a number"
+        }
+        lappend fields "    \"$name\": $value"
+    }
+    return "\{\n[join $fields ",\n"]\n  \}"
+}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh scripts/slotcap_params.tcl PATH"
+    exit 2
+}
+set path [lindex $argv 0]
+file delete -force $path
+if {[catch {
+    set cells $lomprim::reference::cells
+
+    # Slotted capacitor: its parameters, slot count and the drawing constants the estimates use
+    lassign [dict get $cells lomprim_slotcap] maker given
+    if {$maker ne "slotcap"} {
+        lomprim::fail "lomprim_slotcap is made by '$maker', not slotcap"
+    }
+    set slotcap [lomprim::slotcap::params {*}$given]
+    dict unset slotcap x
+    dict unset slotcap y
+    dict with slotcap {}
+    dict set slotcap slots [llength [lomprim::slotcap::slot_rows $w $slot_w $slot_pitch]]
+    foreach name {slot_enclosure m4_gap island via_inset tab} {
+        dict set slotcap $name [set lomprim::slotcap::$name]
+    }
+
+    # MIM reference: the plate that the generator chose
+    lassign [dict get $cells lomprim_cmim_ref] maker given
+    lassign $given generator values
+    if {$generator ne "lomprim::cmim_ref::draw"} {
+        lomprim::fail "lomprim_cmim_ref is drawn by '$generator', not lomprim::cmim_ref::draw"
+    }
+    set mim [lomprim::cmim_ref::params {*}$values]
+    set cmim [dict create w [dict get $mim w] l [dict get $mim l] c [dict get $mim c]]
+
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "\{\n  \"lomprim_slotcap\": [json_object $slotcap],\n  \"lomprim_cmim_ref\": [json_object $cmim]\n\}"
+    close $channel
+} message]} {
+    puts stderr $message
+    file delete -force $path
+    exit 1
+}

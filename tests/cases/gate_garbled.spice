@@ -1,0 +1,5 @@
+* A gate resistor whose value is no number
+.subckt lomprim_nmos16 D G S VSS
+X0 D G__t0 S VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+Rw0 G G__t0 fifteen
+.ends lomprim_nmos16

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 60 -30 80 -30 {}
+L 4 60 30 80 30 {}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 30 -60 30 {}
+L 4 -20 50 -20 70 {}
+L 4 20 50 20 70 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=DA dir=inout}
+B 5 77.5 27.5 82.5 32.5 {name=DB dir=inout}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=GA dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=GB dir=in}
+B 5 -22.5 67.5 -17.5 72.5 {name=S dir=inout}
+B 5 17.5 67.5 22.5 72.5 {name=VSS dir=inout}
+T {DA} 55 -35 0 1 0.2 0.2 {}
+T {DB} 55 25 0 1 0.2 0.2 {}
+T {GA} -55 -35 0 0 0.2 0.2 {}
+T {GB} -55 25 0 0 0.2 0.2 {}
+T {S} -20 45 2 1 0.2 0.2 {}
+T {VSS} 20 45 2 1 0.2 0.2 {}
+T {@symname} 0 -70 0 0 0.2 0.2 {}
+T {@name} 0 -90 0 0 0.2 0.2 {}

@@ -28,6 +28,11 @@ with the locked file. `scripts/copy_lock.sh` copies the locked file in. `make st
 runs the LNA's schematic corners, crossings and sweeps outside CI and writes
 `doc/reports/schematic_study.txt`.
 
+The project's own layout checks and analyses stand beside signoff, and CI runs each
+of them: `make shield-check`, `make slotcap-check`, `make branch-match`,
+`make slotcap-analysis` and `make gate-analysis`. They are described in
+`doc/primitives.rst`.
+
 ## Layout of the repository
 
 | folder | contents |
