@@ -28,34 +28,31 @@ namespace eval lomprim::reference {
 
 # A MOS primitive in its ring: a substrate ring to VSS for n, an n-well ring to VDD for p.
 proc lomprim::reference::mos_in_ring {params} {
-    variable ring_margin
     set mos [lomprim::mos::draw {*}$params]
-    lassign [dict get $mos bbox] x0 y0 x1 y1
-    set type [dict get $params type]
+    foreach name {D G S} {
+        lomprim::pin $name {*}[dict get $mos ports $name]
+    }
+    ring_around [dict get $params type] [dict get $mos bbox]
+}
+
+# The body ring around a device's box, with its port
+proc lomprim::reference::ring_around {type bbox} {
+    variable ring_margin
+    lassign $bbox x0 y0 x1 y1
     set ring [lomprim::guard_ring::draw type [expr {$type eq "n" ? "p" : "n"}] \
         x [lomprim::snap [expr {$x0 - $ring_margin}]] y [lomprim::snap [expr {$y0 - $ring_margin}]] \
         inner_w [lomprim::snap [expr {$x1 - $x0 + 2 * $ring_margin}]] \
         inner_h [lomprim::snap [expr {$y1 - $y0 + 2 * $ring_margin}]]]
-    foreach name {D G S} {
-        lomprim::pin $name {*}[dict get $mos ports $name]
-    }
     lomprim::pin [expr {$type eq "n" ? "VSS" : "VDD"}] {*}[dict get $ring ports B]
 }
 
 # A differential pair in its ring, tied as the MOS primitive's
 proc lomprim::reference::diffpair_in_ring {params} {
-    variable ring_margin
     set pair [lomprim::diffpair::draw {*}$params]
-    lassign [dict get $pair bbox] x0 y0 x1 y1
-    set type [dict get [lomprim::diffpair::params {*}$params] type]
-    set ring [lomprim::guard_ring::draw type [expr {$type eq "n" ? "p" : "n"}] \
-        x [lomprim::snap [expr {$x0 - $ring_margin}]] y [lomprim::snap [expr {$y0 - $ring_margin}]] \
-        inner_w [lomprim::snap [expr {$x1 - $x0 + 2 * $ring_margin}]] \
-        inner_h [lomprim::snap [expr {$y1 - $y0 + 2 * $ring_margin}]]]
     foreach name {DA DB GA GB S} {
         lomprim::pin $name {*}[dict get $pair ports $name]
     }
-    lomprim::pin [expr {$type eq "n" ? "VSS" : "VDD"}] {*}[dict get $ring ports B]
+    ring_around [dict get [lomprim::diffpair::params {*}$params] type] [dict get $pair bbox]
 }
 
 # A slotted capacitor alone; its shield strips float.
