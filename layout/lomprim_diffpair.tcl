@@ -27,9 +27,6 @@ namespace eval lomprim::diffpair {
     variable drain_tracks_outer {DA {0.84 1.14} DB {1.35 1.65}}
     variable drain_tracks_shared {DA {0.16 0.70} DB {1.00 1.54}}
 
-    # A narrower column strap is under the kit's Metal1 area of 0.09 um2 (M1.d).
-    variable min_w 0.47
-
     variable bus_gap 0.19
     variable spine 0.60
     variable gate_spine 0.30
@@ -39,10 +36,8 @@ namespace eval lomprim::diffpair {
 proc lomprim::diffpair::params {args} {
     variable defaults
     variable patterns
-    variable min_w
     set params [lomprim::merge $defaults $args]
     dict with params {}
-    lomprim::length w $w $min_w
     lomprim::mos::check_device $type $w $l
     if {![dict exists $patterns $pattern]} {
         lomprim::fail "pattern must be one of [join [dict keys $patterns] {, }], got '$pattern'"

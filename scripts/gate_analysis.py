@@ -5,13 +5,11 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spice_netlist import NetlistError, Nets, logical_lines, spice_value
+from spice_netlist import NetlistError, Nets, logical_lines, run_ngspice, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -371,25 +369,9 @@ def read_columns(path):
 
 def simulate(folder, text, spiceinit, timeout=600):
     """One ngspice run, one thread, in a folder of its own beside a copy of the kit's .spiceinit."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.spice").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise AnalysisError(f"ngspice ran over {timeout} s in {folder}") from None
-    except OSError as error:
-        raise AnalysisError(f"ngspice did not start: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    found = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or found or "gate_analysis done" not in log:
-        reason = " | ".join(found[:3]) or f"exit code {done.returncode}"
-        raise AnalysisError(f"ngspice failed in {folder}: {reason}")
+    log = run_ngspice(folder, text, read_text(spiceinit, ".spiceinit"), ERRORS, timeout)
+    if "gate_analysis done" not in log:
+        raise AnalysisError(f"ngspice stopped before the end of the deck in {folder}")
     return log, read_columns(folder / "y11.txt"), read_columns(folder / "y12.txt")
 
 

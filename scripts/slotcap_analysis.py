@@ -6,13 +6,11 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_netlist import NetlistError, read_subckt, spice_value  # noqa: E402
+from spice_netlist import NetlistError, read_subckt, run_ngspice, spice_value  # noqa: E402
 
 FREQUENCIES = (1e9, 5e9)
 TOLERANCE = 0.25
@@ -273,14 +271,10 @@ def kit_series_r(kit):
 def simulate(cell, text, folder, kit):
     """Y between PLUS and MINUS (MINUS's current) and Y at PLUS, MINUS at ground, at each frequency."""
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     try:
         init = (Path(kit) / "libs.tech/ngspice/.spiceinit").read_text()
     except OSError as error:
         raise AnalysisError(f"kit .spiceinit not readable: {error}") from error
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (folder / "cell.spice").write_text(text)
 
     sweep = []
     for index, frequency in enumerate(FREQUENCIES):
@@ -295,20 +289,11 @@ def simulate(cell, text, folder, kit):
             "Vplus plus 0 dc 0 ac 1",
             "Vminus minus 0 dc 0",
             ".control", *sweep, ".endc", ".end", ""]
-    (folder / "deck.spice").write_text("\n".join(deck))
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(Path(kit).parent),
-                       SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise AnalysisError(f"ngspice did not run: {error}") from error
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    found = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or found:
-        raise AnalysisError(f"ngspice on {cell} in {folder}: exit {done.returncode}, {' | '.join(found[:3])}")
+        run_ngspice(folder, "\n".join(deck), init, ERRORS, 300, {"cell.spice": text},
+                    {"PDK_ROOT": str(Path(kit).parent)})
+    except NetlistError as error:
+        raise AnalysisError(f"ngspice on {cell}: {error}") from None
 
     points = {}
     for index, frequency in enumerate(FREQUENCIES):
