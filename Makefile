@@ -59,7 +59,7 @@ build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 setup:
 	@sh scripts/setup.sh
 
-test: setup
+test: setup benches
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
@@ -67,7 +67,7 @@ signoff: setup all
 
 # Schematic corners, crossings and the CN sweep, outside CI
 study: setup netlists benches
-	$(PYTHON) scripts/schematic_study.py
+	$(PYTHON) -m analyses.schematic_study
 
 lock-check:
 	signoff lock
@@ -75,41 +75,41 @@ lock-check:
 # Strip shields against their parameter files, with KLayout's Python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-build/gds/%.shield.json: layout/reference.tcl layout/lomprim_shield.tcl scripts/shield_params.tcl
+build/gds/%.shield.json: layout/reference.tcl layout/lomprim_shield.tcl checks/shield_params.tcl
 	@mkdir -p $(@D)
-	@tclsh scripts/shield_params.tcl $* $@
+	@tclsh checks/shield_params.tcl $* $@
 	@echo "params   $@"
 
 .PHONY: shield-check
 shield-check: $(SHIELD_CELLS:%=build/gds/%.gds) $(SHIELD_CELLS:%=build/gds/%.shield.json)
 	@status=0; for cell in $(SHIELD_CELLS); do \
-		$(KLAYOUT_PYTHON) scripts/shield_check.py build/gds/$$cell.gds build/gds/$$cell.shield.json || status=1; \
+		$(KLAYOUT_PYTHON) -m checks.shield_check build/gds/$$cell.gds build/gds/$$cell.shield.json || status=1; \
 	done; exit $$status
 
 # Nets of the slotted capacitor, which signoff's lvs can't judge in an analog configuration
 .PHONY: slotcap-check
 slotcap-check: build/gds/lomprim_slotcap.gds
-	@$(KLAYOUT_PYTHON) scripts/slotcap_nets.py $<
+	@$(KLAYOUT_PYTHON) -m checks.slotcap_nets $<
 
 # Both branches of the neutralisation pair, equal within 1% on signoff's extracted netlist
 .PHONY: branch-match
 branch-match: build/gds/lomprim_neutcap.gds build/netlist/lomprim_neutcap.spice
 	@signoff extract signoff/lna.toml lomprim_neutcap
-	@$(PYTHON) scripts/branch_match.py build/extracted/lomprim_neutcap.spice
+	@$(PYTHON) -m checks.branch_match build/extracted/lomprim_neutcap.spice
 
 # C, series R and Q of the slotted capacitor and the MIM reference against hand estimates.
 # The script exits 1 on a miss and 2 when it cannot run; make reports either as its own exit 2.
 SLOTCAP_RUN := build/sim/slotcap_analysis
 
-$(SLOTCAP_RUN)/params.json: layout/reference.tcl layout/lomprim_slotcap.tcl layout/lomprim_cmim_ref.tcl scripts/slotcap_params.tcl
-	@tclsh scripts/slotcap_params.tcl $@
+$(SLOTCAP_RUN)/params.json: layout/reference.tcl layout/lomprim_slotcap.tcl layout/lomprim_cmim_ref.tcl analyses/slotcap_params.tcl
+	@tclsh analyses/slotcap_params.tcl $@
 	@echo "params   $@"
 
 .PHONY: slotcap-analysis
 slotcap-analysis: build/gds/lomprim_slotcap.gds build/gds/lomprim_cmim_ref.gds \
 		build/netlist/lomprim_slotcap.spice build/netlist/lomprim_cmim_ref.spice $(SLOTCAP_RUN)/params.json
 	@signoff extract signoff/lna.toml lomprim_slotcap lomprim_cmim_ref || exit 2
-	@$(PYTHON) scripts/slotcap_analysis.py --params $(SLOTCAP_RUN)/params.json --run $(SLOTCAP_RUN) \
+	@$(PYTHON) -m analyses.slotcap_analysis --params $(SLOTCAP_RUN)/params.json --run $(SLOTCAP_RUN) \
 		--slotcap build/extracted/lomprim_slotcap.spice --cmim build/extracted/lomprim_cmim_ref.spice
 
 # Rg and Cgd of both gate-end variants against hand values, then the LNA-sized device measured only.
@@ -119,9 +119,9 @@ GATE_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_nmos200
 .PHONY: gate-analysis
 gate-analysis: $(GATE_CELLS:%=build/gds/%.gds) $(GATE_CELLS:%=build/netlist/%.spice)
 	@signoff extract signoff/lna.toml $(GATE_CELLS) || exit 2
-	@$(PYTHON) scripts/gate_analysis.py --runs build/sim/gate_analysis \
+	@$(PYTHON) -m analyses.gate_analysis --runs build/sim/gate_analysis \
 		--two-ended build/extracted/lomprim_nmos16.spice --one-ended build/extracted/lomprim_nmos16_1end.spice
-	@$(PYTHON) scripts/gate_analysis.py --runs build/sim/gate_analysis --measure-only \
+	@$(PYTHON) -m analyses.gate_analysis --runs build/sim/gate_analysis --measure-only \
 		--two-ended build/extracted/lomprim_nmos200.spice
 
 clean:

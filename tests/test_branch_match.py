@@ -10,14 +10,13 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
-sys.path.insert(0, str(ROOT / "scripts"))
 
-from branch_match import NetlistError, branch_capacitance, mismatch_pct  # noqa: E402
+from checks.branch_match import NetlistError, branch_capacitance, mismatch_pct
 
 
 def run(*args):
-    command = [sys.executable, str(ROOT / "scripts/branch_match.py"), *map(str, args)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=60)
+    command = [sys.executable, "-m", "checks.branch_match", *map(str, args)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=60, cwd=ROOT)
 
 
 def test_kit_formula_and_wiring():

@@ -10,9 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "scripts"))
 
-from gate_analysis import AnalysisError, judge, largest_deviation, report  # noqa: E402
+from analyses.gate_analysis import AnalysisError, judge, largest_deviation, report
 
 FIXTURES = ROOT / "tests/fixtures"
 TWO_ENDED = FIXTURES / "gate_nmos16.spice"
@@ -21,8 +20,8 @@ KIT = {"poly_sheet": 7.0, "metal1_sheet": 0.11, "poly_contact": 15.0, "wmin": 0.
 
 
 def run(*args, environment=None):
-    command = [sys.executable, str(ROOT / "scripts/gate_analysis.py"), *map(str, args)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=300, env=environment)
+    command = [sys.executable, "-m", "analyses.gate_analysis", *map(str, args)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=300, env=environment, cwd=ROOT)
 
 
 def rows(stdout):

@@ -21,8 +21,8 @@ TIED = "mode vss orientation v length 12 width 6"
 
 
 def run_check(gds, params):
-    run = subprocess.run([PYTHON, str(ROOT / "scripts/shield_check.py"), str(gds), str(params)],
-                         capture_output=True, text=True, timeout=120)
+    run = subprocess.run([PYTHON, "-m", "checks.shield_check", str(gds), str(params)],
+                         capture_output=True, text=True, timeout=120, cwd=ROOT)
     return run.returncode, run.stdout.strip().splitlines()
 
 
@@ -180,7 +180,7 @@ def test_reference_instances_pass(tmp_path):
         gds, record = tmp_path / f"{cell}.gds", tmp_path / f"{cell}.shield.json"
         run = magic(tmp_path, ROOT / "layout/build.tcl", LOMPRIM_CELL=cell, LOMPRIM_GDS=str(gds))
         assert run.returncode == 0, run.stderr
-        run = subprocess.run(["tclsh", str(ROOT / "scripts/shield_params.tcl"), cell, str(record)],
+        run = subprocess.run(["tclsh", str(ROOT / "checks/shield_params.tcl"), cell, str(record)],
                              capture_output=True, text=True, timeout=60)
         assert run.returncode == 0, run.stderr
         status, lines = run_check(gds, record)
@@ -245,6 +245,6 @@ def test_garbled_params(built, tmp_path, change, words):
 
 
 def test_usage():
-    run = subprocess.run([PYTHON, str(ROOT / "scripts/shield_check.py")], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([PYTHON, "-m", "checks.shield_check"], capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert run.returncode == 2
     assert "usage" in run.stderr

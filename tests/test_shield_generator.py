@@ -101,7 +101,7 @@ def test_magic_refuses_without_gds(tmp_path, given, word):
 
 def test_params_script_refuses_other_cells(tmp_path):
     path = tmp_path / "nmos.shield.json"
-    run = subprocess.run(["tclsh", str(ROOT / "scripts/shield_params.tcl"), "lomprim_nmos4", str(path)],
+    run = subprocess.run(["tclsh", str(ROOT / "checks/shield_params.tcl"), "lomprim_nmos4", str(path)],
                          capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "unknown parameter 'type'" in run.stderr

@@ -8,10 +8,9 @@ import pytest
 
 from generator_runs import ROOT, assert_limit, assert_refused, magic, magic_cell
 
-NETS = ROOT / "scripts/slotcap_nets.py"
+NETS = ["-m", "checks.slotcap_nets"]
 
-sys.path.insert(0, str(ROOT / "scripts"))
-import slotcap_nets  # noqa: E402
+from checks import slotcap_nets
 
 
 # Each limit: the last value accepted and the first refused, with words the message must hold
@@ -151,9 +150,9 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_command_line(reference, tmp_path):
-    run = subprocess.run([sys.executable, str(NETS), str(reference)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run([sys.executable, *NETS, str(reference)], capture_output=True, text=True, timeout=120, cwd=ROOT)
     assert run.returncode == 0, run.stdout
     assert "PASS" in run.stdout
-    run = subprocess.run([sys.executable, str(NETS), str(tmp_path / "none.gds")], capture_output=True, text=True, timeout=120)
+    run = subprocess.run([sys.executable, *NETS, str(tmp_path / "none.gds")], capture_output=True, text=True, timeout=120, cwd=ROOT)
     assert run.returncode == 1
     assert "FAIL no GDS" in run.stdout

@@ -12,17 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 PARAMS = CASES / "slotcap_params.json"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import slotcap_analysis as analysis  # noqa: E402
+from analyses import slotcap_analysis as analysis
 
 EPS = 4.1 * 8.8541878e-18
 
 
 def run(tmp_path, *args, params=PARAMS):
-    command = [sys.executable, str(ROOT / "scripts/slotcap_analysis.py"), "--params", str(params),
+    command = [sys.executable, "-m", "analyses.slotcap_analysis", "--params", str(params),
                "--run", str(tmp_path / "run"), *map(str, args)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, capture_output=True, text=True, timeout=300, cwd=ROOT)
 
 
 def verdict_line(output, row):

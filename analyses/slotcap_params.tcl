@@ -1,4 +1,4 @@
-# Geometry of the slotted capacitor and MIM reference instances: tclsh scripts/slotcap_params.tcl PATH
+# Geometry of the slotted capacitor and MIM reference instances: tclsh analyses/slotcap_params.tcl PATH
 
 source [file join [file dirname [info script]] .. layout reference.tcl]
 
@@ -14,7 +14,7 @@ proc json_object {values} {
 }
 
 if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh scripts/slotcap_params.tcl PATH"
+    puts stderr "usage: tclsh analyses/slotcap_params.tcl PATH"
     exit 2
 }
 set path [lindex $argv 0]

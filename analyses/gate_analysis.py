@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spice_netlist import NetlistError, Nets, logical_lines, run_ngspice, spice_value
+from lomprim.spice_netlist import NetlistError, Nets, logical_lines, run_ngspice, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from spice_netlist import NetlistError, Nets, parameters, read_subckt, spice_value
+from lomprim.spice_netlist import NetlistError, Nets, parameters, read_subckt, spice_value
 
 BRANCHES = (("INP", "OUTN"), ("INN", "OUTP"))
 LIMIT_PCT = 1.0

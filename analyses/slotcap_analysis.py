@@ -9,8 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_netlist import NetlistError, read_subckt, run_ngspice, spice_value  # noqa: E402
+from lomprim.spice_netlist import NetlistError, read_subckt, run_ngspice, spice_value
 
 FREQUENCIES = (1e9, 5e9)
 TOLERANCE = 0.25
@@ -429,7 +428,7 @@ def report(measured, rows, notes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", required=True, help="geometry from scripts/slotcap_params.tcl")
+    parser.add_argument("--params", required=True, help="geometry from analyses/slotcap_params.tcl")
     parser.add_argument("--slotcap", help="extracted lomprim_slotcap netlist")
     parser.add_argument("--cmim", help="extracted lomprim_cmim_ref netlist")
     parser.add_argument("--run", default="build/sim/slotcap_analysis", help="run folder")

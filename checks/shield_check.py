@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Strip shield check: python3 scripts/shield_check.py CELL.gds CELL.shield.json"""
+"""Strip shield check: python3 -m checks.shield_check CELL.gds CELL.shield.json"""
 
 import json
 import math
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout_nets import CONDUCTORS, STACK, CannotCheck, Nets, read_cell
+from lomprim.layout_nets import CONDUCTORS, STACK, CannotCheck, Nets, read_cell
 
 SHIELD_LAYERS = ("metal1",)
 FIELDS = {

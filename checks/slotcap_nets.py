@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Slotted capacitor net check: python3 scripts/slotcap_nets.py CELL.gds [CELL]"""
+"""Slotted capacitor net check: python3 -m checks.slotcap_nets CELL.gds [CELL]"""
 
 import sys
 
-from layout_nets import METALS, CannotCheck, Nets, read_cell
+from lomprim.layout_nets import METALS, CannotCheck, Nets, read_cell
 
 PLATES = ("metal3", "metal4", "metal5")
 SHIELD = "metal1"

@@ -1,9 +1,9 @@
-# Shield check parameter file of a reference instance: tclsh scripts/shield_params.tcl CELL PATH
+# Shield check parameter file of a reference instance: tclsh checks/shield_params.tcl CELL PATH
 
 source [file join [file dirname [info script]] .. layout reference.tcl]
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/shield_params.tcl CELL PATH"
+    puts stderr "usage: tclsh checks/shield_params.tcl CELL PATH"
     exit 2
 }
 lassign $argv cell path
