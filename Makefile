@@ -23,7 +23,7 @@ export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 # Parallel xschem runs need an in-memory undo buffer.
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all gds netlists benches setup test signoff study lock-check clean
+.PHONY: all gds netlists benches setup test signoff study lock-check cells clean
 
 all: gds netlists benches
 
@@ -72,18 +72,17 @@ study: setup netlists benches
 lock-check:
 	signoff lock
 
+# The cell list, for the test that holds it equal to layout/reference.tcl and signoff/lna.toml
+cells:
+	@echo $(CELLS)
+
 # Strip shields against their parameter files, with KLayout's Python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-build/gds/%.shield.json: layout/reference.tcl layout/lomprim_shield.tcl checks/shield_params.tcl
-	@mkdir -p $(@D)
-	@tclsh checks/shield_params.tcl $* $@
-	@echo "params   $@"
-
 .PHONY: shield-check
-shield-check: $(SHIELD_CELLS:%=build/gds/%.gds) $(SHIELD_CELLS:%=build/gds/%.shield.json)
+shield-check: $(SHIELD_CELLS:%=build/gds/%.gds) $(SHIELD_CELLS:%=build/gds/%.params.json)
 	@status=0; for cell in $(SHIELD_CELLS); do \
-		$(KLAYOUT_PYTHON) -m checks.shield_check build/gds/$$cell.gds build/gds/$$cell.shield.json || status=1; \
+		$(KLAYOUT_PYTHON) -m checks.shield_check build/gds/$$cell.gds build/gds/$$cell.params.json || status=1; \
 	done; exit $$status
 
 # Nets of the slotted capacitor, which signoff's lvs can't judge in an analog configuration
@@ -101,7 +100,8 @@ branch-match: build/gds/lomprim_neutcap.gds build/netlist/lomprim_neutcap.spice
 # The script exits 1 on a miss and 2 when it cannot run; make reports either as its own exit 2.
 SLOTCAP_RUN := build/sim/slotcap_analysis
 
-$(SLOTCAP_RUN)/params.json: layout/reference.tcl layout/lomprim_slotcap.tcl layout/lomprim_cmim_ref.tcl analyses/slotcap_params.tcl
+$(SLOTCAP_RUN)/params.json: layout/reference.tcl layout/lomprim_lib.tcl layout/lomprim_slotcap.tcl layout/lomprim_cmim_ref.tcl \
+		analyses/slotcap_params.tcl
 	@tclsh analyses/slotcap_params.tcl $@
 	@echo "params   $@"
 
@@ -115,14 +115,44 @@ slotcap-analysis: build/gds/lomprim_slotcap.gds build/gds/lomprim_cmim_ref.gds \
 # Rg and Cgd of both gate-end variants against hand values, then the LNA-sized device measured only.
 # The script exits 1 on a miss and 2 when it cannot run.
 GATE_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_nmos200
+GATE_RUN := build/sim/gate_analysis
+
+$(GATE_RUN)/params.json: layout/reference.tcl layout/lomprim_lib.tcl layout/lomprim_mos.tcl analyses/gate_params.tcl
+	@tclsh analyses/gate_params.tcl $@
+	@echo "params   $@"
 
 .PHONY: gate-analysis
-gate-analysis: $(GATE_CELLS:%=build/gds/%.gds) $(GATE_CELLS:%=build/netlist/%.spice)
+gate-analysis: $(GATE_CELLS:%=build/gds/%.gds) $(GATE_CELLS:%=build/netlist/%.spice) $(GATE_RUN)/params.json
 	@signoff extract signoff/lna.toml $(GATE_CELLS) || exit 2
-	@$(PYTHON) -m analyses.gate_analysis --runs build/sim/gate_analysis \
+	@$(PYTHON) -m analyses.gate_analysis --params $(GATE_RUN)/params.json --runs $(GATE_RUN) \
 		--two-ended build/extracted/lomprim_nmos16.spice --one-ended build/extracted/lomprim_nmos16_1end.spice
-	@$(PYTHON) -m analyses.gate_analysis --runs build/sim/gate_analysis --measure-only \
+	@$(PYTHON) -m analyses.gate_analysis --params $(GATE_RUN)/params.json --runs $(GATE_RUN) --measure-only \
 		--two-ended build/extracted/lomprim_nmos200.spice
+
+# Guard rings closed in tap, contacts and Metal1 around every gate, which drc and lvs don't require
+RING_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200 lomprim_diffpair
+
+.PHONY: ring-check
+ring-check: $(RING_CELLS:%=build/gds/%.gds)
+	@$(KLAYOUT_PYTHON) -m checks.ring_check $^
+
+# Finger order and centroids of the differential pair against its resolved parameters;
+# its parameter file comes from the build/gds/%.params.json rule.
+.PHONY: pair-pattern
+pair-pattern: build/gds/lomprim_diffpair.gds build/gds/lomprim_diffpair.params.json
+	@$(KLAYOUT_PYTHON) -m checks.pair_pattern $^
+
+# Poly contacts at every drawn gate end of the MOS primitives, against their resolved parameters
+GATE_CONTACT_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200 lomprim_diffpair
+
+build/gds/%.params.json: $(GENERATORS) checks/reference_params.tcl
+	@mkdir -p $(@D)
+	@tclsh checks/reference_params.tcl $* $@
+	@echo "params   $@"
+
+.PHONY: gate-contacts
+gate-contacts: $(GATE_CONTACT_CELLS:%=build/gds/%.gds) $(GATE_CONTACT_CELLS:%=build/gds/%.params.json)
+	@$(KLAYOUT_PYTHON) -m checks.gate_contacts $(foreach cell,$(GATE_CONTACT_CELLS),build/gds/$(cell).gds build/gds/$(cell).params.json)
 
 clean:
 	rm -rf build

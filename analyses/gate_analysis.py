@@ -2,14 +2,15 @@
 """Gate resistance and Cgd of extracted lomprim_mos instances, measured in ngspice against hand values."""
 
 import argparse
+import json
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lomprim.spice_netlist import NetlistError, Nets, logical_lines, run_ngspice, spice_value
+from lomprim.ngspice import kit_folder, run_ngspice
+from lomprim.spice_netlist import NetlistError, Nets, logical_lines, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,13 +24,9 @@ MAX_SECTIONS = 6
 MODEL = "sg13_lv_nmos"
 PORTS = ("D", "G", "S", "VSS")
 
-# Gate pad and Metal1 gate bus as layout/lomprim_mos.tcl draws them, in um
-PAD_START = 0.09
-CONTACT_START = 0.16
-PAD_HALF_MIN = 0.15
-BUS_WIDTH = 0.16
-BUS_LEAD = 0.475
-PITCH_OVER_L = 0.38
+# Drawing values that analyses/gate_params.tcl takes from layout/lomprim_mos.tcl, in um
+DRAWING = ("pad_start", "pad_half_min", "contact_start", "bus_width")
+CELL_GEOMETRY = ("w", "l", "fingers", "dummies", "rows", "pitch", "bus_lead")
 
 # Each run is a ladder mode and whether the capacitors on the gate net stay in.
 RUNS = (("extracted", True), ("full", False), ("wiring", False), ("shorted", False),
@@ -41,12 +38,6 @@ ROWS = (
     ("total", "Rg, total (ohm)", 1.0),
     ("cgd", "Cgd (fF)", 1e15),
 )
-
-ERRORS = re.compile(
-    r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|can't evaluate|is not available|"
-    r"undefined parameter|unable to open|singular matrix|unknown subckt|could not find|not a valid|"
-    r"no such command|timestep too small")
-
 
 class AnalysisError(NetlistError):
     pass
@@ -70,15 +61,13 @@ def largest_deviation(values, reference):
 # Kit data
 
 def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AnalysisError("PDK_ROOT is not set")
-    tech = Path(root) / "ihp-sg13g2/libs.tech"
+    kit = kit_folder()
+    tech = kit / "libs.tech"
     return {
+        "kit": kit,
         "itf": tech / "parasitics/itf/sg13g2_typ.itf",
         "magic": tech / "magic/ihp-sg13g2-extract.tech",
         "models": tech / "ngspice/models/sg13g2_moslv_mod.lib",
-        "spiceinit": tech / "ngspice/.spiceinit",
     }
 
 
@@ -108,14 +97,56 @@ def kit_data(paths):
     wmin = subckt and re.search(r"\bwmin\s*=\s*(\S+)", subckt.group(1), re.I)
     if not wmin:
         raise AnalysisError(f"no wmin on .subckt {MODEL} in {paths['models']}")
-    if not paths["spiceinit"].is_file():
-        raise AnalysisError(f"no {paths['spiceinit']}")
     return {
         "poly_sheet": float(poly.group(1)),
         "metal1_sheet": float(metal1.group(1)) / 1000.0,
         "poly_contact": float(contact.group(1)) / 1000.0,
         "wmin": spice_value(wmin.group(1)),
     }
+
+
+# Drawn geometry
+
+def read_params(path):
+    """The drawing values and the MOS reference instances from analyses/gate_params.tcl's JSON."""
+    try:
+        params = json.loads(read_text(path, "gate parameter file"))
+    except json.JSONDecodeError as error:
+        raise AnalysisError(f"{path} is not JSON: {error}") from None
+    if not isinstance(params, dict) or not isinstance(params.get("drawing"), dict) \
+            or not isinstance(params.get("cells"), dict):
+        raise AnalysisError(f"{path} has no drawing and cells objects")
+    for name in DRAWING:
+        positive_number(params["drawing"], name, f"{path} drawing")
+    for cell, values in params["cells"].items():
+        if not isinstance(values, dict):
+            raise AnalysisError(f"{path}: {cell} is not an object")
+        for name in CELL_GEOMETRY:
+            positive_number(values, name, f"{path} {cell}")
+    return params
+
+
+def positive_number(values, name, where):
+    value = values.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise AnalysisError(f"{where}: {name} = {value!r} is not a positive number")
+    return value
+
+
+def with_geometry(cell, params):
+    """CELL with its drawn geometry, once the netlist is found to be the drawn instance."""
+    drawn = params["cells"].get(cell["name"])
+    if drawn is None:
+        raise AnalysisError(f"the gate parameter file has no {cell['name']}")
+    found = {"w": cell["w"] * 1e6, "l": cell["l"] * 1e6, "fingers": len(cell["active"]),
+             "dummies": cell["dummies"]}
+    expected = {"w": drawn["w"], "l": drawn["l"], "fingers": drawn["fingers"],
+                "dummies": drawn["dummies"] * drawn["rows"]}
+    for name, value in expected.items():
+        if not math.isclose(found[name], value, rel_tol=1e-6):
+            raise AnalysisError(f"{cell['name']} has {name} = {found[name]:g} in its netlist and "
+                                f"{value:g} in the gate parameter file")
+    return {**cell, "geometry": {**params["drawing"], "pitch": drawn["pitch"], "bus_lead": drawn["bus_lead"]}}
 
 
 # Extracted netlist
@@ -216,9 +247,10 @@ def read_cell(path):
 
 # Hand values
 
-def stub_squares(l_um):
+def stub_squares(l_um, geometry):
     """Poly squares from the diffusion edge to the contact: the finger's own poly, then the pad."""
-    return PAD_START / l_um + (CONTACT_START - PAD_START) / (2 * max(PAD_HALF_MIN, l_um / 2))
+    pad_start = geometry["pad_start"]
+    return pad_start / l_um + (geometry["contact_start"] - pad_start) / (2 * max(geometry["pad_half_min"], l_um / 2))
 
 
 def hand_values(cell, ends, kit, cgd_devices):
@@ -227,15 +259,15 @@ def hand_values(cell, ends, kit, cgd_devices):
     w_um, l_um = cell["w"] * 1e6, cell["l"] * 1e6
     sheet = kit["poly_sheet"]
     channel = sheet * w_um / ((3 if ends == 1 else 12) * fingers * l_um)
-    stub = sheet * stub_squares(l_um) / (fingers * ends)
+    geometry = cell["geometry"]
+    stub = sheet * stub_squares(l_um, geometry) / (fingers * ends)
     contacts = kit["poly_contact"] / (fingers * ends)
 
     # Every finger draws the same current, so each bus segment carries the fingers beyond it.
-    pitch = l_um + PITCH_OVER_L
-    lead = BUS_LEAD + cell["dummies"] * pitch + l_um / 2
-    segment = kit["metal1_sheet"] * pitch / BUS_WIDTH
+    bus_width = geometry["bus_width"]
+    segment = kit["metal1_sheet"] * geometry["pitch"] / bus_width
     beyond = (fingers - 1) * (2 * fingers - 1) / (6 * fingers)
-    bus = (kit["metal1_sheet"] * lead / BUS_WIDTH + segment * beyond) / ends
+    bus = (kit["metal1_sheet"] * geometry["bus_lead"] / bus_width + segment * beyond) / ends
 
     net = cell["net"]
     gate_drain = sum(c for _, a, b, c in cell["capacitors"] if {net(a), net(b)} == {"G", "D"})
@@ -275,7 +307,7 @@ def subcircuit(cell, ends, kit, mode, sections, gate_caps):
     net = cell["net"]
     w_um, l_um = cell["w"] * 1e6, cell["l"] * 1e6
     section = kit["poly_sheet"] * (w_um / sections) / l_um
-    stub = kit["poly_sheet"] * stub_squares(l_um)
+    stub = kit["poly_sheet"] * stub_squares(l_um, cell["geometry"])
 
     def node(name):
         return "G" if mode == "shorted" and net(name) == "G" else name
@@ -367,9 +399,9 @@ def read_columns(path):
     return rows
 
 
-def simulate(folder, text, spiceinit, timeout=600):
-    """One ngspice run, one thread, in a folder of its own beside a copy of the kit's .spiceinit."""
-    log = run_ngspice(folder, text, read_text(spiceinit, ".spiceinit"), ERRORS, timeout)
+def simulate(folder, text, kit_root):
+    """One ngspice run in a folder of its own, with the kit's .spiceinit."""
+    log = run_ngspice(folder, text, kit_root, outputs=("y11.txt", "y12.txt"))
     if "gate_analysis done" not in log:
         raise AnalysisError(f"ngspice stopped before the end of the deck in {folder}")
     return log, read_columns(folder / "y11.txt"), read_columns(folder / "y12.txt")
@@ -383,9 +415,9 @@ def operating_capacitance(log, probes):
     return sum(float(value) for _, _, value in printed)
 
 
-def analyse(path, ends, kit, spiceinit, runs):
+def analyse(path, ends, kit, params, kit_root, runs):
     """Every run of one netlist, the measured figures at FREQUENCY, their flatness and the hand values."""
-    cell = read_cell(path)
+    cell = with_geometry(read_cell(path), params)
     sections = sections_for(cell, kit)
     folder = runs / f"{cell['name']}-{ends}end"
 
@@ -393,7 +425,7 @@ def analyse(path, ends, kit, spiceinit, runs):
         mode, gate_caps = key
         text, probes = deck(cell, ends, kit, mode, sections, gate_caps)
         name = mode + ("_with_gate_caps" if gate_caps else "")
-        return key, (probes, *simulate(folder / name, text, spiceinit))
+        return key, (probes, *simulate(folder / name, text, kit_root))
 
     with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
         results = dict(pool.map(run, RUNS))
@@ -493,6 +525,8 @@ def main(argv=None):
                         help="extracted netlist of a device with gate contacts at both ends")
     parser.add_argument("--one-ended", type=Path, action="append", default=[], metavar="NETLIST",
                         help="extracted netlist of a device with gate contacts at one end")
+    parser.add_argument("--params", type=Path, required=True,
+                        help="drawn geometry from tclsh analyses/gate_params.tcl")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/sim/gate_analysis",
                         help="folder for the ngspice runs")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
@@ -506,7 +540,8 @@ def main(argv=None):
     try:
         paths = kit_paths()
         kit = kit_data(paths)
-        results = [analyse(path, ends, kit, paths["spiceinit"], args.runs) for path, ends in jobs]
+        params = read_params(args.params)
+        results = [analyse(path, ends, kit, params, paths["kit"], args.runs) for path, ends in jobs]
         text, passed = report(results, kit, args.tolerance, judged=not args.measure_only)
     except NetlistError as error:
         print(f"gate_analysis: {error}", file=sys.stderr)

@@ -4,12 +4,12 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from lomprim.spice_netlist import NetlistError, read_subckt, run_ngspice, spice_value
+from lomprim.ngspice import kit_folder, run_ngspice
+from lomprim.spice_netlist import NetlistError, read_subckt, spice_value
 
 FREQUENCIES = (1e9, 5e9)
 TOLERANCE = 0.25
@@ -37,13 +37,8 @@ LISTED = {
     "slotcap R as extracted": "Magic writes no resistor for lomprim_slotcap",
 }
 
-ERRORS = re.compile(
-    r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|failed!|no such vector|can't evaluate|"
-    r"undefined parameter|unable to open|singular matrix|unknown subckt|could not find|not a valid|"
-    r"no such command")
 
-
-class AnalysisError(Exception):
+class AnalysisError(NetlistError):
     pass
 
 
@@ -270,11 +265,6 @@ def kit_series_r(kit):
 def simulate(cell, text, folder, kit):
     """Y between PLUS and MINUS (MINUS's current) and Y at PLUS, MINUS at ground, at each frequency."""
     folder = Path(folder)
-    try:
-        init = (Path(kit) / "libs.tech/ngspice/.spiceinit").read_text()
-    except OSError as error:
-        raise AnalysisError(f"kit .spiceinit not readable: {error}") from error
-
     sweep = []
     for index, frequency in enumerate(FREQUENCIES):
         sweep += [f"ac lin 1 {frequency:g} {frequency:g}",
@@ -288,9 +278,9 @@ def simulate(cell, text, folder, kit):
             "Vplus plus 0 dc 0 ac 1",
             "Vminus minus 0 dc 0",
             ".control", *sweep, ".endc", ".end", ""]
+    outputs = [f"y{index}.txt" for index in range(len(FREQUENCIES))]
     try:
-        run_ngspice(folder, "\n".join(deck), init, ERRORS, 300, {"cell.spice": text},
-                    {"PDK_ROOT": str(Path(kit).parent)})
+        run_ngspice(folder, "\n".join(deck), kit, {"cell.spice": text}, outputs)
     except NetlistError as error:
         raise AnalysisError(f"ngspice on {cell}: {error}") from None
 
@@ -345,10 +335,7 @@ def analyse(params, slotcap=None, cmim=None, run="build/sim/slotcap_analysis", k
     """Measured figures and comparison rows of the netlists given."""
     if slotcap is None and cmim is None:
         raise AnalysisError("no netlist to analyse")
-    if kit is None:
-        if not os.environ.get("PDK_ROOT"):
-            raise AnalysisError("PDK_ROOT is not set")
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    kit = kit_folder(kit)
     run = Path(run)
     measured, rows, notes = {}, [], []
 
@@ -437,7 +424,7 @@ def main(argv=None):
     try:
         params = read_params(args.params)
         measured, rows, notes = analyse(params, args.slotcap, args.cmim, args.run, args.kit)
-    except (AnalysisError, NetlistError) as error:
+    except NetlistError as error:
         print(f"slotcap_analysis: {error}", file=sys.stderr)
         return 2
     print(report(measured, rows, notes))

@@ -2,17 +2,6 @@
 
 source [file join [file dirname [info script]] .. layout reference.tcl]
 
-proc json_object {values} {
-    set fields {}
-    dict for {name value} $values {
-        if {![string is double -strict $value]} {
-            lomprim::fail "$name = '$value' is not a number"
-        }
-        lappend fields "    \"$name\": $value"
-    }
-    return "\{\n[join $fields ",\n"]\n  \}"
-}
-
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh analyses/slotcap_params.tcl PATH"
     exit 2
@@ -45,10 +34,7 @@ if {[catch {
     set mim [lomprim::cmim_ref::params {*}$values]
     set cmim [dict create w [dict get $mim w] l [dict get $mim l] c [dict get $mim c]]
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel "\{\n  \"lomprim_slotcap\": [json_object $slotcap],\n  \"lomprim_cmim_ref\": [json_object $cmim]\n\}"
-    close $channel
+    lomprim::write_text $path "\{\n  \"lomprim_slotcap\": [lomprim::json_object $slotcap {  }],\n  \"lomprim_cmim_ref\": [lomprim::json_object $cmim {  }]\n\}"
 } message]} {
     puts stderr $message
     file delete -force $path

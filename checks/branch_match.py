@@ -2,11 +2,11 @@
 """Capacitance of both branches of lomprim_neutcap from an extracted netlist, and their match."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
+from lomprim.ngspice import kit_folder
 from lomprim.spice_netlist import NetlistError, Nets, parameters, read_subckt, spice_value
 
 BRANCHES = (("INP", "OUTN"), ("INN", "OUTP"))
@@ -138,13 +138,8 @@ def main(argv=None):
     parser.add_argument("--models", type=Path, default=None,
                         help="the kit's ngspice model folder (default under $PDK_ROOT)")
     args = parser.parse_args(argv)
-    models = args.models
-    if models is None:
-        if not os.environ.get("PDK_ROOT"):
-            print("branch_match: PDK_ROOT is not set", file=sys.stderr)
-            return 2
-        models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     try:
+        models = args.models or kit_folder() / "libs.tech/ngspice/models"
         results, others = branch_capacitance(args.netlist, args.cell, models)
     except NetlistError as error:
         print(f"branch_match: {error}", file=sys.stderr)

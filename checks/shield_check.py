@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
-"""Strip shield check: python3 -m checks.shield_check CELL.gds CELL.shield.json"""
+"""Strip shield check: python3 -m checks.shield_check CELL.gds CELL.params.json"""
 
-import json
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from lomprim.layout_nets import CONDUCTORS, STACK, CannotCheck, Nets, read_cell
+from lomprim.layout_nets import guarded, read_json, CONDUCTORS, STACK, CannotCheck, Nets, read_cell
 
 SHIELD_LAYERS = ("metal1",)
 FIELDS = {
@@ -19,14 +17,7 @@ OPTIONAL = {"rail_w": float}
 
 
 def read_params(path):
-    try:
-        params = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise CannotCheck(f"no parameter file {path}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CannotCheck(f"parameter file {path} is unreadable: {error}") from None
-    if not isinstance(params, dict):
-        raise CannotCheck(f"parameter file {path} is not a JSON object")
+    params = read_json(path)
 
     missing = [name for name in FIELDS if name not in params]
     unknown = [name for name in params if name not in FIELDS and name not in OPTIONAL]
@@ -148,16 +139,12 @@ def check(gds, params_path):
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: shield_check.py CELL.gds CELL.shield.json", file=sys.stderr)
+        print("usage: python3 -m checks.shield_check CELL.gds CELL.params.json", file=sys.stderr)
         return 2
-    try:
-        findings, summary = check(argv[1], argv[2])
-    except CannotCheck as error:
-        print(f"shield_check: ERROR {error}")
+    result = guarded("shield_check", check, argv[1], argv[2])
+    if result is None:
         return 2
-    except Exception as error:
-        print(f"shield_check: ERROR the check crashed: {type(error).__name__}: {error}")
-        return 2
+    findings, summary = result
     for finding in findings:
         print(f"shield_check: {finding}")
     if findings:

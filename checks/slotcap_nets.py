@@ -74,13 +74,13 @@ def check(gds, name=None):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: slotcap_nets.py CELL.gds [CELL]", file=sys.stderr)
+        print("usage: python3 -m checks.slotcap_nets CELL.gds [CELL]", file=sys.stderr)
         return 2
     try:
         findings, text = check(*argv[1:])
     except CannotCheck as error:
-        print(f"slotcap_nets: FAIL {error}")
-        return 1
+        print(f"slotcap_nets: ERROR {error}")
+        return 2
     for finding in findings:
         print(f"slotcap_nets: {finding}")
     print(f"slotcap_nets: {'FAIL' if findings else 'PASS'} {text}")

@@ -181,7 +181,8 @@ within 0.2 dB or 2% of their hand values, and each wrong twin misses its hand va
      - 1.240
      - tone taken as twice its amplitude, 7.26 dBm
 
-The measured values are from ``make test`` on the commit that added this table. A
+The measured values are those that ``make test`` prints in its bench calibration summary,
+which it also writes to ``build/test/bench_calibration.txt``. A
 reference of 300 K in place of 290 K moves the noise figure by at most 0.15 dB for
 any network, which is inside the 0.2 dB tolerance, so that twin cannot miss. The test
 checks the shift itself instead.
@@ -189,7 +190,7 @@ checks the shift itself instead.
 Schematic results
 -----------------
 
-All figures in this section are from ``make study`` (``scripts/schematic_study.py``),
+All figures in this section are from ``make study`` (``analyses/schematic_study.py``),
 which runs ``signoff sim --schematic`` and writes ``doc/reports/schematic_study.txt``.
 The corners are the specification's. The wiring allowance is 50 fF on each input and
 40 fF on each output.

@@ -19,7 +19,7 @@ namespace eval lomprim::cmim_ref {
     # The kit generator's Metal5 plate around the MIM and its TopMetal1 inset
     variable bottom_over_plate 0.6
     variable top_inset 0.2
-    variable top_min 1.64
+    variable top_min [lomprim::rule topmetal1_width]
 
     # Leads to the ports, beyond the Metal5 plate
     variable lead 1.0

@@ -27,10 +27,10 @@ namespace eval lomprim::diffpair {
     variable drain_tracks_outer {DA {0.84 1.14} DB {1.35 1.65}}
     variable drain_tracks_shared {DA {0.16 0.70} DB {1.00 1.54}}
 
-    variable bus_gap 0.19
-    variable spine 0.60
-    variable gate_spine 0.30
-    variable m1_space 0.18
+    variable bus_gap $lomprim::mos::bus_gap
+    variable spine $lomprim::mos::spine
+    variable gate_spine $lomprim::mos::gate_spine
+    variable m1_space [lomprim::rule metal1_space]
 }
 
 proc lomprim::diffpair::params {args} {
@@ -110,7 +110,7 @@ proc lomprim::diffpair::draw {args} {
     set per_row [expr {2 * $fingers / $rows}]
     set polys [expr {$per_row + 2 * $dummies}]
     set columns [expr {$polys + 1}]
-    set half_pad [expr {max(0.15, $l / 2.0)}]
+    set half_pad [expr {max($lomprim::mos::pad_half_min, $l / 2.0)}]
     set half_m1 [expr {$lomprim::mos::column_m1 / 2.0}]
     set cont $lomprim::mos::cont
     set devices [finger_devices $pattern [expr {$per_row / 2}]]
@@ -188,10 +188,10 @@ proc lomprim::diffpair::draw {args} {
                 set edge [expr {$side > 0 ? $w : 0}]
                 set near [expr {($side > 0) == ($device eq "A")}]
                 lassign [expr {$near ? $near_track : $far_track}] c0 c1
-                lomprim::mos::row_rect $frame poly [expr {$cx - $half_pad}] [expr {$edge + $side * 0.09}] \
+                lomprim::mos::row_rect $frame poly [expr {$cx - $half_pad}] [expr {$edge + $side * $lomprim::mos::pad_start}] \
                     [expr {$cx + $half_pad}] [expr {$edge + $side * $pad_end}]
-                lomprim::mos::row_rect $frame pc [expr {$cx - 0.08}] [expr {$edge + $side * $c0}] \
-                    [expr {$cx + 0.08}] [expr {$edge + $side * $c1}]
+                lomprim::mos::row_rect $frame pc [expr {$cx - $cont / 2.0}] [expr {$edge + $side * $c0}] \
+                    [expr {$cx + $cont / 2.0}] [expr {$edge + $side * $c1}]
             }
         }
 

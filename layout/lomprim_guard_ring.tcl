@@ -8,7 +8,7 @@ namespace eval lomprim::guard_ring {
     }
     variable min_ring_w 0.30
     variable min_inner 0.50
-    variable well_over_ntap 0.24
+    variable well_over_ntap [lomprim::rule nwell_over_ntap]
 }
 
 proc lomprim::guard_ring::params {args} {
@@ -55,11 +55,12 @@ proc lomprim::guard_ring::draw {args} {
         lomprim::rect $tap $a $b $c $d
         lomprim::rect metal1 $a $b $c $d
     }
-    set inset [expr {$mid - 0.08}]
-    lomprim::rect $tapc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $inset + 0.16}]
-    lomprim::rect $tapc [expr {$x0 + $inset}] [expr {$y1 - $inset - 0.16}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    lomprim::rect $tapc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $inset + 0.16}] [expr {$y1 - $inset}]
-    lomprim::rect $tapc [expr {$x1 - $inset - 0.16}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    set cont [lomprim::rule contact_size]
+    set inset [expr {$mid - $cont / 2.0}]
+    lomprim::rect $tapc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $inset + $cont}]
+    lomprim::rect $tapc [expr {$x0 + $inset}] [expr {$y1 - $inset - $cont}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    lomprim::rect $tapc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $inset + $cont}] [expr {$y1 - $inset}]
+    lomprim::rect $tapc [expr {$x1 - $inset - $cont}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
 
     # The n-well ring's well covers the inside too, so a PMOS sits in the same well.
     if {$type eq "n"} {

@@ -2,6 +2,37 @@
 
 namespace eval lomprim {
     variable grid 0.005
+
+    # SG13G2 layout rules that the generators draw to: name {value rule}, in um or as fractions
+    variable rules {
+        activ_over_contact  {0.07 Cnt.c}
+        contact_size        {0.16 Cnt.a}
+        contact_space       {0.18 Cnt.b}
+        contact_to_gate     {0.11 Cnt.f}
+        gate_endcap         {0.18 Gat.c}
+        metal1_width        {0.16 M1.a}
+        metal1_space        {0.18 M1.b}
+        metal1_wide         {0.30 M1.e}
+        metal1_wide_space   {0.22 M1.e}
+        metaln_width        {0.20 Mn.a}
+        metaln_wide_space   {0.24 Mn.e}
+        metal_density_min   {0.35 M1.j Mn.j}
+        metal_density_max   {0.60 M1.k Mn.k}
+        slit_free_width     {30.0 Slt.c}
+        slit_enclosure      {1.0 Slt.f}
+        nwell_over_pactiv   {0.31 NW.c}
+        nwell_over_ntap     {0.24 NW.e}
+        topmetal1_width     {1.64 TM1.a}
+        topmetal1_space     {1.64 TM1.b}
+    }
+}
+
+proc lomprim::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        fail "no kit rule named '$name'"
+    }
+    lindex [dict get $rules $name] 0
 }
 
 proc lomprim::snap {value} {
@@ -93,4 +124,30 @@ proc lomprim::position {name value} {
     if {![string is double -strict $value] || ![on_grid $value]} {
         fail "$name must be a length on the 0.005 um grid, got '$value'"
     }
+}
+
+# Parameter files for the checks and analyses: numbers and plain words only
+proc lomprim::json_value {name value} {
+    if {[string is double -strict $value]} {
+        return $value
+    }
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        return "\"$value\""
+    }
+    fail "$name = '$value' is neither a number nor a word"
+}
+
+proc lomprim::json_object {values {indent ""}} {
+    set fields {}
+    dict for {name value} $values {
+        lappend fields "$indent  \"$name\": [json_value $name $value]"
+    }
+    return "\{\n[join $fields ",\n"]\n$indent\}"
+}
+
+proc lomprim::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
 }

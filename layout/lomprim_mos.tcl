@@ -14,15 +14,23 @@ namespace eval lomprim::mos {
     variable max_l 10.0
 
     # Kit rules used in the drawing, in um
-    variable cont 0.16
-    variable cont_space 0.18
-    variable cont_to_gate 0.11
-    variable active_over_cont 0.07
+    variable cont [lomprim::rule contact_size]
+    variable cont_space [lomprim::rule contact_space]
+    variable cont_to_gate [lomprim::rule contact_to_gate]
+    variable active_over_cont [lomprim::rule activ_over_contact]
     variable column_m1 0.21
     variable via_region 0.20
     variable region 1.30
     variable bus_gap 0.19
-    variable well_over_pdiff 0.31
+    variable spine 0.60
+    variable well_over_pdiff [lomprim::rule nwell_over_pactiv]
+
+    # Gate pads, their contacts and Metal1 buses, as distances from the diffusion edge, in um
+    variable pad_start 0.09
+    variable pad_end 0.39
+    variable gate_track {0.16 0.32}
+    variable pad_half_min 0.15
+    variable gate_spine 0.30
 }
 
 # Device type, finger width and length, shared with the pair generator
@@ -97,6 +105,13 @@ proc lomprim::mos::plan {x l polys} {
         bus_x1 [expr {[lindex $column_x end] + $cont / 2.0 + $half_m1}]
 }
 
+# Metal1 gate spine left of the buses that start at bus_x0, as {x0 x1}
+proc lomprim::mos::gate_spine_x {bus_x0} {
+    variable gate_spine
+    set x1 [expr {$bus_x0 - [lomprim::rule metal1_space]}]
+    list [expr {$x1 - $gate_spine}] $x1
+}
+
 # Contact stack centred in the finger width, as row coordinates
 proc lomprim::mos::contact_stack {w} {
     variable cont
@@ -125,11 +140,13 @@ proc lomprim::mos::column {frame diffc column_x stack w} {
 # Dummy finger whose gate pad, below the row at bottom, lands on a Metal2 bus with Via1
 proc lomprim::mos::dummy_gate {frame cx l w bottom} {
     variable via_region
-    set half_pad [expr {max(0.15, $l / 2.0)}]
+    variable pad_half_min
+    variable cont
+    set half_pad [expr {max($pad_half_min, $l / 2.0)}]
     set half_via [expr {$via_region / 2.0}]
-    row_rect $frame poly [expr {$cx - $l / 2.0}] $bottom [expr {$cx + $l / 2.0}] [expr {$w + 0.18}]
+    row_rect $frame poly [expr {$cx - $l / 2.0}] $bottom [expr {$cx + $l / 2.0}] [expr {$w + [lomprim::rule gate_endcap]}]
     row_rect $frame poly [expr {$cx - $half_pad}] $bottom [expr {$cx + $half_pad}] [expr {$bottom + 0.30}]
-    row_rect $frame pc [expr {$cx - 0.08}] [expr {$bottom + 0.07}] [expr {$cx + 0.08}] [expr {$bottom + 0.23}]
+    row_rect $frame pc [expr {$cx - $cont / 2.0}] [expr {$bottom + 0.07}] [expr {$cx + $cont / 2.0}] [expr {$bottom + 0.23}]
     row_rect $frame metal1 [expr {$cx - 0.16}] [expr {$bottom + 0.005}] [expr {$cx + 0.16}] [expr {$bottom + 0.295}]
     row_rect $frame v1 [expr {$cx - $half_via}] [expr {$bottom + 0.05}] [expr {$cx + $half_via}] [expr {$bottom + 0.25}]
 }
@@ -144,7 +161,12 @@ proc lomprim::mos::draw {args} {
     variable column_m1
     variable region
     variable bus_gap
+    variable spine
     variable well_over_pdiff
+    variable pad_start
+    variable pad_end
+    variable gate_track
+    variable pad_half_min
 
     set params [params {*}$args]
     dict with params {}
@@ -154,15 +176,15 @@ proc lomprim::mos::draw {args} {
     set per_row [expr {$fingers / $rows}]
     set polys [expr {$per_row + 2 * $dummies}]
     set columns [expr {$polys + 1}]
-    set half_pad [expr {max(0.15, $l / 2.0)}]
+    set half_pad [expr {max($pad_half_min, $l / 2.0)}]
     set half_m1 [expr {$column_m1 / 2.0}]
+    lassign $gate_track track0 track1
 
     # Horizontal plan
     set diff_x0 $x
     set plan [plan $x $l $polys]
     dict with plan {}
-    set gate_spine_x1 [expr {$bus_x0 - 0.18}]
-    set gate_spine_x0 [expr {$gate_spine_x1 - 0.30}]
+    lassign [gate_spine_x $bus_x0] gate_spine_x0 gate_spine_x1
     set first [expr {$dummies}]
     set last [expr {$dummies + $per_row - 1}]
 
@@ -190,14 +212,14 @@ proc lomprim::mos::draw {args} {
                 dummy_gate $frame $cx $l $w -0.80
                 continue
             }
-            set bottom [expr {$gate_ends == 2 ? -0.39 : -0.18}]
-            row_rect $frame poly $px0 $bottom $px1 [expr {$w + 0.39}]
+            set bottom [expr {$gate_ends == 2 ? -$pad_end : -[lomprim::rule gate_endcap]}]
+            row_rect $frame poly $px0 $bottom $px1 [expr {$w + $pad_end}]
             foreach side [expr {$gate_ends == 2 ? {1 -1} : {1}}] {
                 set edge [expr {$side > 0 ? $w : 0}]
-                row_rect $frame poly [expr {$cx - $half_pad}] [expr {$edge + $side * 0.09}] \
-                    [expr {$cx + $half_pad}] [expr {$edge + $side * 0.39}]
-                row_rect $frame pc [expr {$cx - 0.08}] [expr {$edge + $side * 0.16}] \
-                    [expr {$cx + 0.08}] [expr {$edge + $side * 0.32}]
+                row_rect $frame poly [expr {$cx - $half_pad}] [expr {$edge + $side * $pad_start}] \
+                    [expr {$cx + $half_pad}] [expr {$edge + $side * $pad_end}]
+                row_rect $frame pc [expr {$cx - $cont / 2.0}] [expr {$edge + $side * $track0}] \
+                    [expr {$cx + $cont / 2.0}] [expr {$edge + $side * $track1}]
             }
         }
 
@@ -205,10 +227,10 @@ proc lomprim::mos::draw {args} {
         set bus_end [expr {[lindex $centre_x $last] + 0.13}]
         foreach side [expr {$gate_ends == 2 ? {1 -1} : {1}}] {
             set edge [expr {$side > 0 ? $w : 0}]
-            row_rect $frame metal1 $gate_spine_x0 [expr {$edge + $side * 0.16}] \
-                $bus_end [expr {$edge + $side * 0.32}]
-            set ya [expr {$r % 2 ? $base + $w - $edge - $side * 0.32 : $base + $edge + $side * 0.16}]
-            set yb [expr {$r % 2 ? $base + $w - $edge - $side * 0.16 : $base + $edge + $side * 0.32}]
+            row_rect $frame metal1 $gate_spine_x0 [expr {$edge + $side * $track0}] \
+                $bus_end [expr {$edge + $side * $track1}]
+            set ya [expr {$r % 2 ? $base + $w - $edge - $side * $track1 : $base + $edge + $side * $track0}]
+            set yb [expr {$r % 2 ? $base + $w - $edge - $side * $track0 : $base + $edge + $side * $track1}]
             lappend gate_rows $ya $yb
         }
 
@@ -225,7 +247,6 @@ proc lomprim::mos::draw {args} {
     }
 
     # Buses between rows, source below even rows, and the two M3 spines
-    set spine 0.60
     set ports {}
     foreach net {S D} {
         set spine_x0 [expr {$net eq "S" ? $bus_x0 : $bus_x1 - $spine}]

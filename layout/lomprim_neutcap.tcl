@@ -17,8 +17,8 @@ namespace eval lomprim::neutcap {
     # nearer the centre where narrow columns bring the TopMetal1 stubs within 1.64 um.
     variable top_u 0.6
     variable bottom_u 1.5
-    variable stub_w 1.64
-    variable stub_space 1.64
+    variable stub_w [lomprim::rule topmetal1_width]
+    variable stub_space [lomprim::rule topmetal1_space]
 
     # Channel between the rows, measured from a row's Metal5 edge
     variable pad_gap 0.3

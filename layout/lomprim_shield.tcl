@@ -9,10 +9,10 @@ namespace eval lomprim::shield {
     }
 
     # Kit rules for Metal1, in um
-    variable min_strip_w 0.16
-    variable min_space 0.18
-    variable wide_strip_w 0.30
-    variable wide_space 0.22
+    variable min_strip_w [lomprim::rule metal1_width]
+    variable min_space [lomprim::rule metal1_space]
+    variable wide_strip_w [lomprim::rule metal1_wide]
+    variable wide_space [lomprim::rule metal1_wide_space]
 
     # Generator limits
     variable max_strip_w 10.0
@@ -110,18 +110,10 @@ proc lomprim::shield::draw {args} {
 }
 
 # The shield check's parameter file: a flat JSON object of the merged parameters
+proc lomprim::shield::fields {cell args} {
+    dict merge [dict create cell $cell layer metal1] [params {*}$args]
+}
+
 proc lomprim::shield::record {path cell args} {
-    set params [params {*}$args]
-    set fields [list "  \"cell\": \"$cell\"" "  \"layer\": \"metal1\""]
-    dict for {name value} $params {
-        if {[string is double -strict $value]} {
-            lappend fields "  \"$name\": $value"
-        } else {
-            lappend fields "  \"$name\": \"$value\""
-        }
-    }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel "\{\n[join $fields ",\n"]\n\}"
-    close $channel
+    lomprim::write_text $path [lomprim::json_object [fields $cell {*}$args]]
 }

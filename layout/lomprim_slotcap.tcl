@@ -12,17 +12,17 @@ namespace eval lomprim::slotcap {
     variable max_plate 200.0
 
     # Kit rules used in the drawing, in um and as fractions
-    variable min_metal 0.20
-    variable min_slot 0.24
-    variable max_solid 30.0
-    variable slot_enclosure 1.0
+    variable min_metal [lomprim::rule metaln_width]
+    variable min_slot [lomprim::rule metaln_wide_space]
+    variable max_solid [lomprim::rule slit_free_width]
+    variable slot_enclosure [lomprim::rule slit_enclosure]
     variable min_slot_l 2.0
-    variable min_density 0.35
-    variable max_density 0.60
-    variable min_m1 0.16
-    variable min_m1_space 0.18
-    variable wide_m1 0.30
-    variable wide_m1_space 0.22
+    variable min_density [lomprim::rule metal_density_min]
+    variable max_density [lomprim::rule metal_density_max]
+    variable min_m1 [lomprim::rule metal1_width]
+    variable min_m1_space [lomprim::rule metal1_space]
+    variable wide_m1 [lomprim::rule metal1_wide]
+    variable wide_m1_space [lomprim::rule metal1_wide_space]
 
     # Drawing constants
     variable tab 1.0

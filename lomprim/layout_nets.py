@@ -1,5 +1,6 @@
 """Nets of a GDS cell across the SG13G2 conducting layers, with the labels on each"""
 
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -30,6 +31,30 @@ LABEL_PURPOSES = (25, 2, 0)
 
 class CannotCheck(Exception):
     pass
+
+
+def read_json(path):
+    """The JSON object in PATH, such as a reference instance's parameter file."""
+    try:
+        values = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CannotCheck(f"no parameter file {path}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CannotCheck(f"parameter file {path} is unreadable: {error}") from None
+    if not isinstance(values, dict):
+        raise CannotCheck(f"parameter file {path} is not a JSON object")
+    return values
+
+
+def guarded(tool, check, *args):
+    """CHECK(*ARGS), or None with an ERROR line where it cannot judge its input or crashes."""
+    try:
+        return check(*args)
+    except CannotCheck as error:
+        print(f"{tool}: ERROR {error}")
+    except Exception as error:
+        print(f"{tool}: ERROR the check crashed on {args[0]}: {type(error).__name__}: {error}")
+    return None
 
 
 def read_cell(path, name=None):

@@ -1,9 +1,6 @@
-"""Reading the extracted SPICE netlists that signoff writes, and running them in ngspice"""
+"""Reading the extracted SPICE netlists that signoff writes"""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -11,7 +8,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 
 
 class NetlistError(Exception):
-    pass
+    """A netlist or run that gives no verdict; the checks' and analyses' errors derive from it."""
 
 
 def spice_value(text):
@@ -87,30 +84,3 @@ class Nets:
     def join(self, a, b):
         self.parent[self.find(a)] = self.find(b)
 
-
-def run_ngspice(folder, deck, spiceinit, errors, timeout, files=None, settings=None):
-    """One batch run on one thread in an emptied FOLDER beside SPICEINIT; returns the log.
-
-    A time-out, an exit code, or a log line that ERRORS matches is a NetlistError."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
-    for name, text in (files or {}).items():
-        (folder / name).write_text(text)
-    (folder / "deck.spice").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder),
-                       **(settings or {}))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"ngspice ran over {timeout} s in {folder}") from None
-    except OSError as error:
-        raise NetlistError(f"ngspice did not start: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    found = [line.strip() for line in log.splitlines() if errors.search(line)]
-    if done.returncode != 0 or found:
-        raise NetlistError(f"ngspice failed in {folder}: exit code {done.returncode}; {' | '.join(found[:3])}")
-    return log

@@ -6,6 +6,7 @@ missing=""
 for tool in make rsync patch; do
     command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
+command -v prlimit >/dev/null 2>&1 || missing="$missing util-linux"
 if [ -n "$missing" ]; then
     apt-get update -qq
     apt-get install -y -qq $missing

@@ -1,11 +1,12 @@
 """Runs a bench deck on a calibration network in place of the LNA."""
 
 import math
-import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
+
+from lomprim.ngspice import run_ngspice
+from lomprim.spice_netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "build" / "benches"
@@ -24,14 +25,10 @@ FIGURES = {
 DB_TOLERANCE = 0.2
 RELATIVE_TOLERANCE = 0.02
 
-ERRORS = re.compile(
-    r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|"
-    r"can't evaluate|is not available|undefined parameter|unable to open|singular matrix|"
-    r"unknown subckt|could not find|not a valid|no such command")
 VALUE = re.compile(r"(?m)^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(\S*)")
 
 
-class BenchError(Exception):
+class BenchError(NetlistError):
     pass
 
 
@@ -130,10 +127,6 @@ def prepare(deck, network, temp=27, patches=()):
     return "\n".join(head + lines + [".end", ""])
 
 
-def errors(log):
-    return [line.strip() for line in log.split("\n") if ERRORS.search(line)]
-
-
 def figures(log, names):
     """{name: value} of the NAME = VALUE lines that the deck printed. Each name must be printed once, as a number."""
     printed = {}
@@ -154,28 +147,15 @@ def figures(log, names):
     return found
 
 
-def simulate(text, timeout=600):
-    """Runs TEXT in plain ngspice, one thread, in a folder of its own. Returns the log."""
-    with tempfile.TemporaryDirectory(prefix="calibration-") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
-        (folder / "deck.spice").write_text(text)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran over {timeout} s") from None
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exit code {done.returncode}: {' | '.join(errors(log)[:3])}")
-    if found := errors(log):
-        raise BenchError("ngspice: " + " | ".join(found[:3]))
-    return log
-
-
 def measure(bench, network, temp=27, patches=(), deck=None):
     """The figures of BENCH (dc, ac, noise, sparam, ip3) on the network in tests/cases/NETWORK."""
-    deck = deck or BENCHES / f"tb_{bench}.spice"
+    deck = Path(deck or BENCHES / f"tb_{bench}.spice")
     text = prepare(deck, CASES / network, temp, patches)
-    return figures(simulate(text), FIGURES[bench])
+
+    # Plain ngspice without the kit, since the networks hold no kit devices
+    with tempfile.TemporaryDirectory(prefix="calibration-") as folder:
+        try:
+            log = run_ngspice(Path(folder) / "run", text)
+        except NetlistError as error:
+            raise BenchError(f"{deck.name} on {network}: {error}") from None
+    return figures(log, FIGURES[bench])

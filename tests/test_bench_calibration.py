@@ -2,10 +2,13 @@
 
 import math
 import re
+from types import SimpleNamespace
 
 import pytest
 
-from bench_calibration import BENCHES, BenchError, close_enough, figures, measure, prepare, simulate, without_dut
+from bench_calibration import (BENCHES, DB_TOLERANCE, RELATIVE_TOLERANCE, BenchError, close_enough, figures, measure,
+                               prepare, without_dut)
+from conftest import calibration_rows
 
 Z0 = 50
 LOAD = 50e-15
@@ -94,106 +97,134 @@ def iip3_dbm(g1=0.02, g3=0.1, volts=28.28e-3):
     return ideal + 10 * math.log10(1 - 9 / 4 * g3 / g1 * amplitude ** 2)
 
 
-def assert_lands(name, measured, hand):
-    assert close_enough(name, measured, hand), f"{name} = {measured:.4g}, hand {hand:.4g}"
+class Calibration:
+    """Measures on a network and judges each figure, recording the values for the run's summary."""
+
+    def __init__(self, record_property):
+        self.record_property = record_property
+        self.network = None
+
+    def measure(self, bench, network, temp=27, patches=()):
+        self.network = network.removesuffix(".spice") + (f" at {temp} C" if temp != 27 else "")
+        return measure(bench, network, temp, patches)
+
+    def record(self, name, measured, hand, expected, held):
+        self.record_property("calibration", {"network": self.network, "figure": name, "measured": measured,
+                                             "hand": hand, "expected": expected, "held": held})
+        assert held, f"{self.network}: {name} = {measured:.4g} against a hand {hand:.4g}, expected {expected}"
+
+    def lands(self, name, measured, hand):
+        self.record(name, measured, hand, f"within {tolerance(name)}", close_enough(name, measured, hand))
+
+    def misses(self, name, measured, hand):
+        self.record(name, measured, hand, f"off by over {tolerance(name)}", not close_enough(name, measured, hand))
 
 
-def assert_misses(name, measured, hand):
-    assert not close_enough(name, measured, hand), f"{name} = {measured:.4g} lands on the hand {hand:.4g}"
+def tolerance(name):
+    return f"{DB_TOLERANCE:g} dB" if re.search(r"_db[a-z]*$", name) else f"{RELATIVE_TOLERANCE:.0%}"
+
+
+@pytest.fixture
+def calibration(record_property):
+    return Calibration(record_property)
 
 
 # Known answers
 
-def test_supply_current():
-    assert_lands("idd_ma", measure("dc", "supply_load.spice")["idd_ma"], IDD_MA)
+def test_supply_current(calibration):
+    calibration.lands("idd_ma", calibration.measure("dc", "supply_load.spice")["idd_ma"], IDD_MA)
 
 
-def test_gain_and_bandwidth():
-    found = measure("ac", "rc_amplifier.spice")
-    assert_lands("gain_db", found["gain_db"], RC_GAIN_DB)
-    assert_lands("bw_ghz", found["bw_ghz"], RC_BW_GHZ)
+def test_gain_and_bandwidth(calibration):
+    found = calibration.measure("ac", "rc_amplifier.spice")
+    calibration.lands("gain_db", found["gain_db"], RC_GAIN_DB)
+    calibration.lands("bw_ghz", found["bw_ghz"], RC_BW_GHZ)
 
 
-def test_input_match_in_both_terminations():
-    found = measure("ac", "shunt_feedback.spice")
+def test_input_match_in_both_terminations(calibration):
+    found = calibration.measure("ac", "shunt_feedback.spice")
     operating = worst(operating_reflection, feedback, 1e8, 2e9)
     terminated = worst(s11, feedback, 1e8, 2e9)
     assert abs(operating - terminated) > 3
-    assert_lands("s11_db", found["s11_db"], operating)
-    assert_lands("s11_term_db", found["s11_term_db"], terminated)
-    assert_lands("s12_db", found["s12_db"], worst(s12, feedback, 1e8, 1e10))
+    calibration.lands("s11_db", found["s11_db"], operating)
+    calibration.lands("s11_term_db", found["s11_term_db"], terminated)
+    calibration.lands("s12_db", found["s12_db"], worst(s12, feedback, 1e8, 1e10))
 
 
-def test_isolation_of_a_series_resistor():
-    found = measure("ac", "series_resistor.spice")
-    assert_lands("s12_db", found["s12_db"], worst(s12, series, 1e8, 1e10))
+def test_isolation_of_a_series_resistor(calibration):
+    found = calibration.measure("ac", "series_resistor.spice")
+    calibration.lands("s12_db", found["s12_db"], worst(s12, series, 1e8, 1e10))
 
 
-def test_stability_of_a_series_resistor():
-    found = measure("sparam", "series_resistor.spice")
-    assert_lands("k_min", found["k_min"], K_SERIES)
-    assert_lands("s11_term_db", found["s11_term_db"], worst(s11, series, 1e8, 2e9))
+def test_stability_of_a_series_resistor(calibration):
+    found = calibration.measure("sparam", "series_resistor.spice")
+    calibration.lands("k_min", found["k_min"], K_SERIES)
+    calibration.lands("s11_term_db", found["s11_term_db"], worst(s11, series, 1e8, 2e9))
 
 
-def test_stability_bench_reflection_of_the_terminated_two_port():
-    found = measure("sparam", "shunt_feedback.spice")
-    assert_lands("s11_term_db", found["s11_term_db"], worst(s11, feedback, 1e8, 2e9))
+def test_stability_bench_reflection_of_the_terminated_two_port(calibration):
+    found = calibration.measure("sparam", "shunt_feedback.spice")
+    calibration.lands("s11_term_db", found["s11_term_db"], worst(s11, feedback, 1e8, 2e9))
 
 
 @pytest.mark.parametrize("temp", [27, 85])
-def test_noise_figure_of_an_attenuator(temp):
-    assert_lands("nf_db", measure("noise", "attenuator.spice", temp)["nf_db"], noise_figure_db(temp))
+def test_noise_figure_of_an_attenuator(calibration, temp):
+    found = calibration.measure("noise", "attenuator.spice", temp)
+    calibration.lands("nf_db", found["nf_db"], noise_figure_db(temp))
 
 
-def test_iip3_of_a_cubic():
-    assert_lands("iip3_dbm", measure("ip3", "cubic.spice")["iip3_dbm"], iip3_dbm())
+def test_iip3_of_a_cubic(calibration):
+    calibration.lands("iip3_dbm", calibration.measure("ip3", "cubic.spice")["iip3_dbm"], iip3_dbm())
 
 
-def test_iip3_floor_of_a_linear_network():
-    assert measure("ip3", "shunt_feedback.spice")["iip3_dbm"] > 40
+def test_iip3_floor_of_a_linear_network(calibration):
+    found = calibration.measure("ip3", "shunt_feedback.spice")["iip3_dbm"]
+    calibration.record("iip3_dbm", found, 40, "above the hand value", found > 40)
 
 
 # Deliberately wrong twins must miss
 
-def test_noise_figure_referred_to_the_circuit_temperature_misses():
+def test_noise_figure_referred_to_the_circuit_temperature_misses(calibration):
     twin = [("let t0 = 290", "let t0 = 358.15")]
-    found = measure("noise", "attenuator.spice", 85, twin)["nf_db"]
-    assert_lands("nf_db", found, noise_figure_db(85, 358.15))
-    assert_misses("nf_db", found, noise_figure_db(85))
+    found = calibration.measure("noise", "attenuator.spice", 85, twin)["nf_db"]
+    calibration.lands("nf_db", found, noise_figure_db(85, 358.15))
+    calibration.misses("nf_db", found, noise_figure_db(85))
 
 
-def test_noise_figure_referred_to_300_kelvin_moves_by_the_hand_amount():
+def test_noise_figure_referred_to_300_kelvin_moves_by_the_hand_amount(calibration):
     # A 300 K reference can shift NF by 10 log10(300/290) = 0.147 dB at most, inside the 0.2 dB tolerance.
-    found = measure("noise", "attenuator.spice", 85, [("let t0 = 290", "let t0 = 300")])["nf_db"]
-    assert abs(found - noise_figure_db(85, 300)) < 0.01
-    assert noise_figure_db(85) - found > 0.1
+    found = calibration.measure("noise", "attenuator.spice", 85, [("let t0 = 290", "let t0 = 300")])["nf_db"]
+    calibration.record("nf_db", found, noise_figure_db(85, 300), "within 0.01 dB",
+                       abs(found - noise_figure_db(85, 300)) < 0.01)
+    calibration.record("nf_db", found, noise_figure_db(85), "over 0.1 dB below",
+                       noise_figure_db(85) - found > 0.1)
 
 
-def test_input_match_read_from_the_terminated_two_port_misses():
+def test_input_match_read_from_the_terminated_two_port_misses(calibration):
     twin = [("let s11db = db(mag(2*(v(bp)-v(bn))/v(src) - 1) + 1e-20)", "let s11db = db(mag(ac1.s11) + 1e-20)")]
-    found = measure("ac", "shunt_feedback.spice", patches=twin)["s11_db"]
-    assert_misses("s11_db", found, worst(operating_reflection, feedback, 1e8, 2e9))
+    found = calibration.measure("ac", "shunt_feedback.spice", patches=twin)["s11_db"]
+    calibration.misses("s11_db", found, worst(operating_reflection, feedback, 1e8, 2e9))
 
 
-def test_reflection_at_the_swapped_port_misses():
+def test_reflection_at_the_swapped_port_misses(calibration):
     twin = [("let s11term = db(mag(ac1.s11) + 1e-20)", "let s11term = db(mag(s22) + 1e-20)")]
-    found = measure("ac", "shunt_feedback.spice", patches=twin)["s11_term_db"]
-    assert_lands("s11_term_db", found, worst(s22, feedback, 1e8, 2e9))
-    assert_misses("s11_term_db", found, worst(s11, feedback, 1e8, 2e9))
+    found = calibration.measure("ac", "shunt_feedback.spice", patches=twin)["s11_term_db"]
+    calibration.lands("s11_term_db", found, worst(s22, feedback, 1e8, 2e9))
+    calibration.misses("s11_term_db", found, worst(s11, feedback, 1e8, 2e9))
 
 
-def test_isolation_at_the_swapped_port_misses():
+def test_isolation_at_the_swapped_port_misses(calibration):
     twin = [("let s12db = db(mag(s12) + 1e-20)", "let s12db = db(mag(ac1.s21) + 1e-20)")]
-    found = measure("ac", "shunt_feedback.spice", patches=twin)["s12_db"]
-    assert_lands("s12_db", found, worst(s21, feedback, 1e8, 1e10))
-    assert_misses("s12_db", found, worst(s12, feedback, 1e8, 1e10))
+    found = calibration.measure("ac", "shunt_feedback.spice", patches=twin)["s12_db"]
+    calibration.lands("s12_db", found, worst(s21, feedback, 1e8, 1e10))
+    calibration.misses("s12_db", found, worst(s12, feedback, 1e8, 1e10))
 
 
-def test_iip3_with_the_tone_taken_twice_as_large_misses():
+def test_iip3_with_the_tone_taken_twice_as_large_misses(calibration):
     twin = [(PIN_LINE, PIN_LINE.replace("ain^2", "(2*ain)^2"))]
-    found = measure("ip3", "cubic.spice", patches=twin)["iip3_dbm"]
-    assert_lands("iip3_dbm", found, iip3_dbm() + 20 * math.log10(2))
-    assert_misses("iip3_dbm", found, iip3_dbm())
+    found = calibration.measure("ip3", "cubic.spice", patches=twin)["iip3_dbm"]
+    calibration.lands("iip3_dbm", found, iip3_dbm() + 20 * math.log10(2))
+    calibration.misses("iip3_dbm", found, iip3_dbm())
 
 
 # Tolerances
@@ -267,11 +298,6 @@ def test_twin_that_finds_nothing_to_change_fails():
         measure("noise", "attenuator.spice", patches=[("let t0 = 273", "let t0 = 300")])
 
 
-def test_simulate_reports_an_unknown_command():
-    with pytest.raises(BenchError, match="ngspice"):
-        simulate("* unknown\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nfrobnicate\n.endc\n.end\n")
-
-
 # The decks as xschem writes them
 
 DECKS = ["tb_dc", "tb_ac", "tb_noise", "tb_sparam", "tb_ip3"]
@@ -319,3 +345,19 @@ def test_ip3_window_holds_whole_periods():
     assert window_ns <= 100
     for tone_ghz in (1.00, 1.01, 0.99, 1.02):
         assert abs(tone_ghz * window_ns - round(tone_ghz * window_ns)) < 1e-6
+
+
+# The run's summary
+
+def summary_report(line, test, held):
+    value = {"network": "cubic", "figure": "iip3_dbm", "measured": 1.5, "hand": 1.2396, "expected": "within 0.2 dB",
+             "held": held}
+    return SimpleNamespace(when="call", location=("tests/test_bench_calibration.py", line, test),
+                           nodeid=f"tests/test_bench_calibration.py::{test}", user_properties=[("calibration", value)])
+
+
+def test_summary_keeps_the_file_order_and_shows_a_value_that_did_not_hold():
+    stats = {"failed": [summary_report(20, "test_late", False)], "passed": [summary_report(10, "test_early", True)]}
+    rows = calibration_rows(stats)
+    assert [row[0] for row in rows] == ["test_early", "test_late"]
+    assert rows[1] == ("test_late", "cubic", "iip3_dbm", "1.5000", "1.2396", "within 0.2 dB", "NO")

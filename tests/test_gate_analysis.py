@@ -1,5 +1,6 @@
 """The gate analysis on the extracted 16-finger netlists, on netlists pushed past its tolerance and on broken inputs."""
 
+import json
 import os
 import re
 import subprocess
@@ -19,8 +20,19 @@ ONE_ENDED = FIXTURES / "gate_nmos16_1end.spice"
 KIT = {"poly_sheet": 7.0, "metal1_sheet": 0.11, "poly_contact": 15.0, "wmin": 0.15e-6}
 
 
-def run(*args, environment=None):
-    command = [sys.executable, "-m", "analyses.gate_analysis", *map(str, args)]
+@pytest.fixture(scope="module")
+def params(tmp_path_factory):
+    """The gate parameter file as analyses/gate_params.tcl writes it from the generators."""
+    path = tmp_path_factory.mktemp("gate_params") / "params.json"
+    made = subprocess.run(["tclsh", str(ROOT / "analyses/gate_params.tcl"), str(path)],
+                          capture_output=True, text=True, timeout=60, cwd=ROOT)
+    assert made.returncode == 0, made.stderr
+    return path
+
+
+def run(*args, params=None, environment=None):
+    given = ["--params", params] if params is not None else []
+    command = [sys.executable, "-m", "analyses.gate_analysis", *map(str, [*given, *args])]
     return subprocess.run(command, capture_output=True, text=True, timeout=300, env=environment, cwd=ROOT)
 
 
@@ -121,8 +133,8 @@ def test_result_that_is_not_flat_fails(flatness):
 
 # Extracted netlists
 
-def test_both_variants_within_tolerance(tmp_path):
-    check = run("--two-ended", TWO_ENDED, "--one-ended", ONE_ENDED, "--runs", tmp_path)
+def test_both_variants_within_tolerance(tmp_path, params):
+    check = run("--two-ended", TWO_ENDED, "--one-ended", ONE_ENDED, "--runs", tmp_path, params=params)
     assert check.returncode == 0, check.stdout + check.stderr
     table = rows(check.stdout)
     assert len(table) == 12
@@ -139,9 +151,9 @@ def test_both_variants_within_tolerance(tmp_path):
     ("--two-ended", "2", (1.6, 2.1)),
     ("--one-ended", "1", (0.55, 0.74)),
 ])
-def test_swapped_variants_are_caught(tmp_path, given, ends, ratio):
+def test_swapped_variants_are_caught(tmp_path, params, given, ends, ratio):
     netlist = ONE_ENDED if ends == "2" else TWO_ENDED
-    check = run(given, netlist, "--runs", tmp_path)
+    check = run(given, netlist, "--runs", tmp_path, params=params)
     assert check.returncode == 1, check.stdout + check.stderr
     name = "lomprim_nmos16_1end" if ends == "2" else "lomprim_nmos16"
     row = rows(check.stdout)[(name, ends, "Rg, total (ohm)")]
@@ -157,9 +169,9 @@ def test_swapped_variants_are_caught(tmp_path, given, ends, ratio):
     ({"scale_gate": 0.598}, "0.740", "MISS"),
     ({"scale_gate": 0.627}, "0.760", "pass"),
 ])
-def test_rg_near_the_tolerance(tmp_path, change, ratio, verdict):
+def test_rg_near_the_tolerance(tmp_path, params, change, ratio, verdict):
     netlist = variant(tmp_path, ONE_ENDED, "gate_rg.spice", **change)
-    check = run("--one-ended", netlist, "--runs", tmp_path / "runs")
+    check = run("--one-ended", netlist, "--runs", tmp_path / "runs", params=params)
     row = rows(check.stdout)[("lomprim_nmos16_1end", "1", "Rg, total (ohm)")]
     assert row[2:] == (ratio, verdict), check.stdout + check.stderr
     assert check.returncode == 1
@@ -174,9 +186,9 @@ def test_rg_near_the_tolerance(tmp_path, change, ratio, verdict):
     (["Cpast G Z 3.016f", "Rhang Z D 1e12"], "0.740", "MISS"),
     (["Cpast G Z 2.7109f", "Rhang Z D 1e12"], "0.760", "pass"),
 ])
-def test_cgd_near_the_tolerance(tmp_path, extra, ratio, verdict):
+def test_cgd_near_the_tolerance(tmp_path, params, extra, ratio, verdict):
     netlist = variant(tmp_path, ONE_ENDED, "gate_cgd.spice", *extra)
-    check = run("--one-ended", netlist, "--runs", tmp_path / "runs")
+    check = run("--one-ended", netlist, "--runs", tmp_path / "runs", params=params)
     table = rows(check.stdout)
     assert table[("lomprim_nmos16_1end", "1", "Cgd (fF)")][2:] == (ratio, verdict), check.stdout + check.stderr
     assert table[("lomprim_nmos16_1end", "1", "Rg, total (ohm)")][3] == "pass"
@@ -192,23 +204,23 @@ def test_cgd_near_the_tolerance(tmp_path, extra, ratio, verdict):
     ("no_such_netlist.spice", "not readable"),
     ("broken.spice", "garbled element"),
 ])
-def test_unusable_netlist_fails(tmp_path, case, words):
-    check = run("--two-ended", CASES / case, "--runs", tmp_path)
+def test_unusable_netlist_fails(tmp_path, params, case, words):
+    check = run("--two-ended", CASES / case, "--runs", tmp_path, params=params)
     assert check.returncode == 2
     assert words in check.stderr
     assert "pass" not in check.stdout
 
 
-def test_empty_netlist_fails(tmp_path):
+def test_empty_netlist_fails(tmp_path, params):
     empty = tmp_path / "empty.spice"
     empty.write_text("")
-    check = run("--one-ended", empty, "--runs", tmp_path)
+    check = run("--one-ended", empty, "--runs", tmp_path, params=params)
     assert check.returncode == 2
     assert "no .subckt" in check.stderr
 
 
 @pytest.mark.parametrize("root", ["missing", "nokit"])
-def test_missing_kit_fails(tmp_path, root):
+def test_missing_kit_fails(tmp_path, params, root):
     environment = dict(os.environ)
     if root == "missing":
         environment.pop("PDK_ROOT", None)
@@ -217,12 +229,67 @@ def test_missing_kit_fails(tmp_path, root):
         (tmp_path / "nokit").mkdir()
         environment["PDK_ROOT"] = str(tmp_path / "nokit")
         words = "not readable"
-    check = run("--two-ended", TWO_ENDED, "--runs", tmp_path, environment=environment)
+    check = run("--two-ended", TWO_ENDED, "--runs", tmp_path, params=params, environment=environment)
     assert check.returncode == 2
     assert words in check.stderr
 
 
-def test_no_netlist_given_fails():
-    check = run()
+def test_no_netlist_given_fails(params):
+    check = run(params=params)
     assert check.returncode != 0
     assert "give at least one" in check.stderr
+
+
+# Drawn geometry
+
+def test_parameter_file_holds_the_gate_cells(params):
+    written = json.loads(params.read_text())
+    assert set(written["drawing"]) == {"pad_start", "pad_half_min", "contact_start", "bus_width"}
+    for name, ends in (("lomprim_nmos16", 2), ("lomprim_nmos16_1end", 1), ("lomprim_nmos200", 2)):
+        assert written["cells"][name]["gate_ends"] == ends
+        assert written["cells"][name]["bus_lead"] > written["cells"][name]["pitch"] > 0
+
+
+def test_parameter_export_needs_a_path():
+    made = subprocess.run(["tclsh", str(ROOT / "analyses/gate_params.tcl")], capture_output=True, text=True,
+                          timeout=60, cwd=ROOT)
+    assert made.returncode == 2
+    assert "usage" in made.stderr
+
+
+def test_no_parameter_file_given_fails(tmp_path):
+    check = run("--two-ended", TWO_ENDED, "--runs", tmp_path)
+    assert check.returncode == 2
+    assert "--params" in check.stderr
+
+
+@pytest.mark.parametrize("case,words", [
+    ("no_such_params.json", "not readable"),
+    ("gate_garbled.spice", "is not JSON"),
+    ("gate_params_garbled.json", "pitch = 'wide' is not a positive number"),
+    ("gate_params_no_cell.json", "has no lomprim_nmos16"),
+])
+def test_unusable_parameter_file_fails(tmp_path, case, words):
+    check = run("--two-ended", TWO_ENDED, "--runs", tmp_path, params=CASES / case)
+    assert check.returncode == 2
+    assert words in check.stderr
+    assert "pass" not in check.stdout
+
+
+# A parameter file of another drawing: the netlist's L must agree with it to one part in a million.
+@pytest.mark.parametrize("name,factor,code", [
+    ("l", 1 + 2e-6, 2),
+    ("l", 1 + 0.5e-6, 0),
+    ("l", 1 - 2e-6, 2),
+    ("fingers", 17 / 16, 2),
+    ("dummies", 2, 2),
+])
+def test_parameter_file_of_another_drawing(tmp_path, params, name, factor, code):
+    written = json.loads(params.read_text())
+    written["cells"]["lomprim_nmos16"][name] *= factor
+    other = tmp_path / "params.json"
+    other.write_text(json.dumps(written))
+    check = run("--two-ended", TWO_ENDED, "--runs", tmp_path / "runs", params=other)
+    assert check.returncode == code, check.stdout + check.stderr
+    if code == 2:
+        assert f"has {name} = " in check.stderr

@@ -2,7 +2,7 @@
 
 import pytest
 
-from generator_runs import ROOT, assert_limit, assert_refused, magic, magic_cell
+from generator_runs import ROOT, assert_limit, assert_refused, magic, magic_cell, tcl
 
 # Each limit: the last value accepted and the first refused, with words the message must hold
 MOS_LIMITS = [
@@ -79,3 +79,14 @@ def test_reference_build_refuses_unknown_cell(tmp_path):
     assert run.returncode != 0
     assert "no reference instance named 'nokit_cell'" in run.stderr
     assert not gds.exists()
+
+
+def test_unknown_rule_is_refused():
+    succeeded, output = tcl("mos", "if {[catch {lomprim::rule metal9_width} message]} {puts $message; exit 1}")
+    assert not succeeded
+    assert "metal9_width" in output
+
+
+def test_known_rule_reads_its_value():
+    succeeded, output = tcl("mos", "puts [lomprim::rule metal1_space]")
+    assert succeeded and output == "0.18"

@@ -180,7 +180,7 @@ def test_reference_instances_pass(tmp_path):
         gds, record = tmp_path / f"{cell}.gds", tmp_path / f"{cell}.shield.json"
         run = magic(tmp_path, ROOT / "layout/build.tcl", LOMPRIM_CELL=cell, LOMPRIM_GDS=str(gds))
         assert run.returncode == 0, run.stderr
-        run = subprocess.run(["tclsh", str(ROOT / "checks/shield_params.tcl"), cell, str(record)],
+        run = subprocess.run(["tclsh", str(ROOT / "checks/reference_params.tcl"), cell, str(record)],
                              capture_output=True, text=True, timeout=60)
         assert run.returncode == 0, run.stderr
         status, lines = run_check(gds, record)

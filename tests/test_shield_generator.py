@@ -99,10 +99,10 @@ def test_magic_refuses_without_gds(tmp_path, given, word):
     assert not record.exists()
 
 
-def test_params_script_refuses_other_cells(tmp_path):
-    path = tmp_path / "nmos.shield.json"
-    run = subprocess.run(["tclsh", str(ROOT / "checks/shield_params.tcl"), "lomprim_nmos4", str(path)],
+def test_params_script_refuses_cells_without_export(tmp_path):
+    path = tmp_path / "slotcap.json"
+    run = subprocess.run(["tclsh", str(ROOT / "checks/reference_params.tcl"), "lomprim_slotcap", str(path)],
                          capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
-    assert "unknown parameter 'type'" in run.stderr
+    assert "no parameter export" in run.stderr
     assert not path.exists()

@@ -154,5 +154,5 @@ def test_command_line(reference, tmp_path):
     assert run.returncode == 0, run.stdout
     assert "PASS" in run.stdout
     run = subprocess.run([sys.executable, *NETS, str(tmp_path / "none.gds")], capture_output=True, text=True, timeout=120, cwd=ROOT)
-    assert run.returncode == 1
-    assert "FAIL no GDS" in run.stdout
+    assert run.returncode == 2
+    assert "ERROR no GDS" in run.stdout

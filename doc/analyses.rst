@@ -1,0 +1,461 @@
+Analyses
+========
+
+The analyses measure extracted reference instances in plain ngspice and compare each
+figure with a hand value. They are Python modules in ``analyses/``, run from the
+repository root as ``python3 -m analyses.NAME``, and each has a make target that first
+has signoff extract the cells it reads. They read the netlists with
+``lomprim/spice_netlist.py`` and run ngspice with the kit's ``.spiceinit``, one thread
+and a run folder of their own under ``build/sim/``.
+
+An analysis exits with 0 when every judged figure is within its limit or is a listed
+miss, with 1 on any other miss, and with 2 when it cannot run, for example on a missing
+or garbled netlist, a missing kit file or an ngspice error. GNU make turns either failure
+into its own exit 2, and its message ``Error 1`` or ``Error 2`` keeps the analysis's
+code. CI runs ``make gate-analysis`` and ``make slotcap-analysis``.
+``analyses/schematic_study.py`` (``make study``) runs the LNA's schematic corners and is
+described in ``doc/lna.rst``.
+
+Gate analysis
+-------------
+
+``analyses/gate_analysis.py`` measures the gate resistance Rg and the gate-drain
+capacitance Cgd of an extracted ``lomprim_mos`` instance with the kit's models at
+``mos_tt`` and 27 C, and compares both with hand values. ``make gate-analysis`` runs
+``signoff extract signoff/lna.toml`` on lomprim_nmos16, lomprim_nmos16_1end and
+lomprim_nmos200 and then the analysis. It judges the two 16-finger instances, which
+differ only in their gate ends. On the 200-finger instance it judges only the flatness
+over the sweep, because the hand value of the gate bus holds for one row only.
+
+Measurement
+~~~~~~~~~~~
+
+We bias every device at VGS = VDS = 0.56 V, the LNA's input and output level, since MN is
+diode-connected through RF at DC. Rg comes from Re(Zin) at the gate with the drain
+AC-shorted, and Cgd is -Im(Y12)/(2 pi f), the gate current per unit drain voltage with the
+gate AC-grounded. Both are read at 1 GHz from a sweep of 0.5 to 2 GHz.
+
+Re(Zin) also holds the series resistance of the source and drain, which the model carries
+itself (``rsw1``) and the extracted wiring adds. We therefore compare three runs of each
+netlist. The full run has every finger's poly in place, the wiring run leaves the poly
+out, and the shorted run also joins every node of the gate net into G. Rg is the full
+run's Re(Zin) less the shorted run's, and the difference between full and wiring is the
+added poly. The extracted capacitors on the gate net are left out of these three runs, so
+that the whole gate current reaches the devices. Two more runs with them in place give the
+gate network's part of Re(Zin) when part of the gate current flows into wiring
+capacitance, which we report beside Rg. Cgd comes from a sixth run on the extracted
+netlist as it is. Each run is a deck of its own in
+``build/sim/gate_analysis/CELL-Nend/RUN/``, with ``.lib cornerMOSlv.lib mos_tt``.
+
+Poly resistance
+~~~~~~~~~~~~~~~
+
+Magic's SG13G2 extraction gives each poly contact 15 ohm and the poly itself no
+resistance. The ``sg13_lv`` models run with ``rfmode = 0``, which selects a model card
+without gate resistance. The ``rfmode = 1`` card carries ``rshg`` = 3 ohm per square and
+``rgo`` = 40 ohm, and we do not use it. We therefore add the poly of every finger from the
+drawn geometry. The sheet resistance is 7.0 ohm per square, the target for salicided n+
+gate polysilicon (RSNRSIL, 6.2 to 7.8) in section 2.7 of the SG13G2 Process
+Specification, Rev. 1.2. The analysis reads the same value from GatPoly's RPSQ in the
+kit's ``libs.tech/parasitics/itf/sg13g2_typ.itf``. The 15 ohm contact is RCM1NPLY in
+section 2.14 and the 0.110 ohm per square of Metal1 is RSMET1 in section 2.13 of the same
+specification, and the analysis reads both from Magic's ``ihp-sg13g2-extract.tech``.
+
+Each finger is split into 6 sub-devices of W/6 = 0.167 um in parallel, the most that keeps
+them at or above the model's least width of 0.15 um (``wmin`` of the kit's
+``sg13_lv_nmos``). Each sub-device sits at the middle of its section of poly, whose
+resistance is Rsh (W/6)/L = 8.97 ohm. A pad stub lies between the diffusion and each
+contact. It is 0.09 um of finger poly at L and then 0.07 um of the 0.30 um pad, 0.926
+squares or 6.48 ohm. A two-ended finger is fed at both ends from its gate node in the
+extracted netlist, where Magic joins both contacts of a finger. A one-ended finger is fed
+at its contact and open at its far end.
+
+Hand values
+~~~~~~~~~~~
+
+The hand value of Rg adds four parts for n fingers and e contacted ends. The channel poly
+is Rsh W/(3 n L) one-ended and Rsh W/(12 n L) two-ended. The pad stubs give
+6.48 ohm/(n e) and the contacts 15 ohm/(n e). The Metal1 gate bus is 0.16 um wide and runs
+from the gate spine past the dummy to the first finger and then on at the 0.51 um finger
+pitch. Every finger draws the same current, so each segment of the bus carries the fingers
+beyond it, and the bus counts r (n - 1)(2n - 1)/(6n) for a segment of r ohm, plus the
+lead. Two-ended instances have two buses in parallel. The hand values take the pad, contact
+and bus geometry from ``analyses/gate_params.tcl``, which reads it from ``lomprim_mos`` into
+``build/sim/gate_analysis/params.json``. The analysis exits with 2 when that file is missing
+or garbled or describes a different drawing from the netlist. The hand value of Cgd is the sum of ``cgd`` and
+``cgdol`` of every device at the operating point, plus the extracted capacitance between
+the gate and drain nets.
+
+.. list-table:: Hand value of Rg in ohm, from ``make gate-analysis``
+   :header-rows: 1
+   :widths: 24 14 14 14 14 14
+
+   * - Cell
+     - Channel poly
+     - Pad stubs
+     - Contacts
+     - Metal1 bus
+     - Total
+   * - lomprim_nmos16
+     - 0.280
+     - 0.203
+     - 0.469
+     - 1.210
+     - 2.162
+   * - lomprim_nmos16_1end
+     - 1.122
+     - 0.405
+     - 0.938
+     - 2.420
+     - 4.884
+
+The Cgd hand values hold 7.736 fF from the model on both instances, and 1.247 fF
+(two-ended) and 0.840 fF (one-ended) of extracted gate-drain wiring.
+
+Limits
+~~~~~~
+
+Each measured figure must lie within 25% of its hand value, and Rg and Cgd must each stay
+within 2% of their 1 GHz value over the sweep. A figure outside either limit is a miss,
+and so is a hand value that is zero or not a number.
+
+Results
+~~~~~~~
+
+.. list-table:: Gate analysis of the 16-finger instances at 1 GHz, from ``make gate-analysis``
+   :header-rows: 1
+   :widths: 22 34 12 12 10
+
+   * - Cell
+     - Figure
+     - Measured
+     - Hand
+     - Ratio
+   * - lomprim_nmos16
+     - Rg, extracted contacts and wiring (ohm)
+     - 1.816
+     - 1.679
+     - 1.081
+   * - lomprim_nmos16
+     - Rg, added poly (ohm)
+     - 0.499
+     - 0.483
+     - 1.032
+   * - lomprim_nmos16
+     - Rg, total (ohm)
+     - 2.314
+     - 2.162
+     - 1.070
+   * - lomprim_nmos16
+     - Cgd (fF)
+     - 8.985
+     - 8.983
+     - 1.000
+   * - lomprim_nmos16_1end
+     - Rg, extracted contacts and wiring (ohm)
+     - 3.463
+     - 3.358
+     - 1.031
+   * - lomprim_nmos16_1end
+     - Rg, added poly (ohm)
+     - 1.542
+     - 1.527
+     - 1.010
+   * - lomprim_nmos16_1end
+     - Rg, total (ohm)
+     - 5.005
+     - 4.884
+     - 1.025
+   * - lomprim_nmos16_1end
+     - Cgd (fF)
+     - 8.578
+     - 8.575
+     - 1.000
+
+Every row passes, and Rg and Cgd moved by less than 0.005% over the sweep. The shorted run
+reads 9.11 ohm on both instances, more than their Rg. The added poly row compares the
+ladder with the closed formula, and the two agree within 3.2%. The model's Cgd of 0.48 fF
+per um of width at this bias lies above the 0.36 fF/um that section 2.1 of the process
+specification lists as the NMOS Miller capacitance (CMILLERN).
+
+The comparison tells the variants apart. Given as two-ended, the one-ended netlist
+measures a total Rg of 3.962 ohm against 2.162 ohm (ratio 1.833), and the two-ended
+netlist given as one-ended measures 3.358 ohm against 4.884 ohm (ratio 0.687). Both come
+from ``python3 -m analyses.gate_analysis --two-ended build/extracted/lomprim_nmos16_1end.spice
+--one-ended build/extracted/lomprim_nmos16.spice``, which exits with 1. An error of a
+factor of 2 in either the ladder or the hand formula would show in the added poly row as
+a ratio near 2 or 0.5.
+
+Contacting the gates at both ends lowers Rg of the 16-finger device by a factor of 2.16.
+By the hand values the channel poly falls by four and the contacts, pad stubs and bus by
+two, and the Metal1 gate bus is the largest part in both variants, larger than all the
+poly. With the gate net's extracted capacitance in place, the gate network adds 4.618 ohm
+(one-ended) and 2.074 ohm (two-ended) to Re(Zin). The second gate bus and its pads add
+0.41 fF of extracted gate-drain wiring, so the two-ended device has 4.7% more Cgd.
+
+The LNA's MN
+~~~~~~~~~~~~
+
+On lomprim_nmos200, 200 two-ended fingers in 5 rows of 40, ``make gate-analysis`` measures
+Rg = 0.955 ohm, of which the added poly is 0.040 ohm and the extracted contacts and wiring
+0.915 ohm, and Cgd = 112.2 fF. With the gate net's capacitance in place the gate network
+adds 1.039 ohm to Re(Zin). In the shunt-feedback stage a noise voltage in series with the
+gate reaches the output much as one in series with the source does. Against the 50 ohm
+source of each side this Rg therefore adds about 1.9% to the source's noise and raises the
+noise figure by less than 0.1 dB, by hand. It barely touches the input match, because it
+sits in series with a gate capacitance whose reactance at 1 GHz is several hundred ohm.
+
+"W-Band CMOS Amplifiers Achieving +10 dBm Saturated Output Power and 7.5 dB NF", section
+III.A, keeps the fingers near 1 um and contacts every gate on both sides, because the gate
+resistance limits fmax and enters the noise figure. Our fingers follow it. At 1 GHz and
+with 200 fingers in parallel the poly part is small, and the 16-finger pair suggests that
+contacting one end only would make Rg up to about twice as large. The extracted contacts
+and wiring make 96% of Rg in MN, almost all of it gate wiring, so a wider gate bus or spine
+in the LNA layout lowers Rg more than any change in the finger.
+
+Tests and fault
+~~~~~~~~~~~~~~~
+
+``tests/test_gate_analysis.py`` runs the analysis on copies of both extracted 16-finger
+netlists in ``tests/fixtures/``. Both must pass, and each swapped variant must miss. Copies
+of the one-ended netlist with a resistor in series with G, or with the gate network's
+resistors scaled, land Rg at ratios 1.260 and 0.740, which miss, and at 1.240 and 0.760,
+which pass. Capacitors to nodes that the hand sum does not see, or that the AC run does
+not see, do the same for Cgd. The tolerance, the flatness and the overall verdict are also
+tested on made-up results, with the miss in either variant. A garbled, truncated, empty or
+missing netlist, a netlist with no finger on G, and a missing kit end in exit code 2.
+
+The gate_ends_swapped fault (``tests/faults/gate_ends_swapped.patch``) draws
+lomprim_nmos16 with gate contacts at one end only. In
+``signoff run signoff/lna.toml --only faults`` the patched copy makes
+``make gate-analysis`` print ``within 25% of the hand values: MISS`` and fail.
+
+The gate analysis has no listed miss.
+
+Slotted capacitor analysis
+--------------------------
+
+``analyses/slotcap_analysis.py`` measures C, series R and Q of the extracted
+``lomprim_slotcap`` and ``lomprim_cmim_ref`` and compares them with hand estimates.
+``make slotcap-analysis`` builds both cells, runs
+``signoff extract signoff/lna.toml lomprim_slotcap lomprim_cmim_ref`` and then the
+analysis. The analysis reads the geometry of both reference instances from a file that
+``analyses/slotcap_params.tcl`` writes, which merges the parameters of
+``layout/reference.tcl`` with each generator's defaults and drawing constants, so every
+estimate follows the drawn cell.
+
+Measurement
+~~~~~~~~~~~
+
+Each netlist runs with ``cornerCAP.lib`` at cap_typ in its own folder under
+``build/sim/slotcap_analysis/``. PLUS is driven with 1 V of AC. MINUS is held at ground by
+a 0 V source, and so is the substrate node, which the extracted netlist ties to ground
+itself. The floating Metal1 strips stay floating with their extracted capacitances. We
+take Y as the current in MINUS over the voltage on PLUS, which is the series branch between
+the two ports and leaves out what PLUS and MINUS carry to the substrate. Then
+C = Im(Y)/(2 pi f), Z = 1/Y, the series R is Re(Z), and Q = -Im(Z)/Re(Z). The run also
+prints the capacitance seen at PLUS with everything else at ground.
+
+Estimates
+~~~~~~~~~
+
+The process figures come from the SG13G2 Process Specification, Rev. 1.2 (2023_12_20),
+at their target values. They are the relative permittivity 4.1 (the remark under
+Fig. 1.1.2 in section 1.1, and ER of ox3 and ox4 in the kit's
+``libs.tech/parasitics/itf/sg13g2_typ.itf``), the d = 0.54 um of TILD3 and TILD4 and the
+t = 0.49 um of TMET3 to TMET5 (section 2.16), 88 mohm per square for RSMET3 to RSMET5
+(section 2.13), 9 ohm per via for RVIA3 and RVIA4 (section 2.14), and 1.5 fF/um2 with
+40 aF/um of perimeter for the MIM (CMIMA and CMIMP, section 2.12). The permittivity and
+thickness give 67.2 aF/um2 per gap, against 68 aF/um2 for CAMET3/4 and CAMET4/5 in
+section 2.17.
+
+The capacitance estimate of the slotted capacitor counts, per gap, the overlap, both long
+edges of every slot, the two aligned outer edges along the signal (2 l), and the two edges
+where one plate runs on into its tab (2 w). The fringe follows a circular-arc model of the
+field lines. At an edge where both plates end together, the arcs run between the two
+facing corners and reach out at most half a slot (inside a slot) or one plate thickness
+(at the plate's outer edge). This gives (eps/pi) ln(r/(d/2)) per unit length of edge, with
+r = min(s/2, d/2 + t) inside a slot and r = d/2 + t outside. Where one plate runs on past
+the other's edge, quarter arcs from that edge's side to the running plate give
+(2 eps/pi) ln((d + t)/d). The Metal4 island of PLUS also faces the MINUS plate across its
+0.6 um gap, which adds a side wall of eps t/s over the plate width.
+
+The series resistance estimate takes the displacement current as uniform along the
+plates. A plate fed from one end then gives a third of its end-to-end resistance, which is
+88 mohm per square over the two solid 1 um frames and the 31.5 um of strips between them.
+MINUS is the Metal4 plate alone, fed from the right. PLUS feeds the Metal3 plate directly
+and the Metal5 plate through the island, with one column of Via3 and one of Via4. We count
+80 vias in each column from Magic's cut rule for the drawn via box, as in the GDS. The two
+gaps have the same capacitance, so they and not the resistances split the current between
+the PLUS plates. Each branch carries half of it, and the two branches add as a quarter of
+their sum.
+
+The MIM reference's capacitance is the 8.11 um square at CMIMA and CMIMP. Its series
+resistance has no estimate from the specification. Its reference is what the netlist
+itself holds, the 55 mohm resistor R1 inside the kit's cap_cmim subcircuit and the
+23.8 mohm and 71.3 mohm that Magic extracts on the TopMetal1 lead and the Metal5 plate.
+That row checks the measurement on a real netlist with a resistance in it.
+
+.. list-table:: Estimates for the reference instances, from ``make slotcap-analysis``
+   :header-rows: 1
+   :widths: 46 14
+
+   * - Part
+     - Value
+   * - slotted capacitor, overlap of two gaps
+     - 80.873 fF
+   * - fringe along the slots
+     - 14.354 fF
+   * - fringe at the aligned outer edges
+     - 1.602 fF
+   * - fringe where one plate runs on
+     - 1.970 fF
+   * - Metal4 island side wall
+     - 0.978 fF
+   * - slotted capacitor, C estimate
+     - 99.778 fF
+   * - Metal4 plate (MINUS), a third of 0.1684 ohm
+     - 0.0561 ohm
+   * - Metal3 and Metal5 plates (PLUS), a quarter of a third each
+     - 0.0281 ohm
+   * - Via3 and Via4 columns of 80 vias, a quarter
+     - 0.0563 ohm
+   * - Metal3, Metal4 and Metal5 tabs between the vias and the plates, a quarter
+     - 0.0017 ohm
+   * - slotted capacitor, series R estimate
+     - 0.1421 ohm
+   * - MIM reference, C estimate
+     - 99.956 fF
+   * - MIM reference, R1 and Magic's two wiring resistors
+     - 0.1501 ohm
+
+Series resistance in the netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes no resistor for the slotted capacitor, so its extracted netlist has a series
+R of almost nothing, and that row is the listed miss below. As the gate analysis does for
+poly, we therefore also run a copy of the netlist with the plate and via resistance added
+from the drawn geometry. In that copy the capacitance comes from Magic and the resistance
+from our drawing and the specification. The capacitors that Magic writes straight between
+PLUS and MINUS are removed, split equally between the two gaps and spread over 40 segments
+along each plate in proportion to the metal width of each segment. Each plate becomes a
+ladder of 40 resistors from its sheet resistance. PLUS feeds the Metal3 ladder at its left
+end and the Metal5 ladder through the via columns and tabs, and MINUS leaves the Metal4
+ladder at its right end. Magic's other capacitors stay on the port nodes as extracted.
+
+Limits
+~~~~~~
+
+Each comparison passes when the measured figure is within 25% of the estimate at both
+1 GHz and 5 GHz. The analysis prints every point with its ratio and judges each row by its
+worst point.
+
+Results
+~~~~~~~
+
+.. list-table:: Comparisons from ``make slotcap-analysis``, the same at 1 and 5 GHz
+   :header-rows: 1
+   :widths: 40 14 14 10 16
+
+   * - Row
+     - Measured
+     - Estimate
+     - Ratio
+     - Verdict
+   * - slotted capacitor C
+     - 87.657 fF
+     - 99.778 fF
+     - 0.879
+     - pass
+   * - slotted capacitor R as extracted
+     - -3.09e-05 ohm
+     - 0.1421 ohm
+     - -0.0002
+     - listed miss
+   * - slotted capacitor R with plate resistance
+     - 0.1359 ohm
+     - 0.1421 ohm
+     - 0.956
+     - pass
+   * - MIM reference C
+     - 100.643 fF
+     - 99.956 fF
+     - 1.007
+     - pass
+   * - MIM reference R
+     - 0.1509 ohm
+     - 0.1501 ohm
+     - 1.005
+     - pass
+
+The slotted capacitor's C is 12% under the estimate, and the slots account for it. Magic
+counts a plate edge's fringe only onto the other layer's area beyond that edge, and
+aligned slots leave no such area, so the fringe along the slots is missing from its
+netlist. Its overlap term, 67.225 aF/um2 for Metal3 to Metal4 in
+``ihp-sg13g2-extract.tech``, agrees with ours. Without the slot fringe the estimate would
+be 85.424 fF. Magic's capacitance straight between the plates is 86.652 fF, 1.4% above
+that, and the 1.0 fF that PLUS and MINUS couple through the floating strips brings the
+measured value to 2.6% above it.
+
+The netlist with plate resistance comes out 4.4% under the closed form. By hand, about 2%
+of that is the strip path, which carries no plate resistance, and about 1.4% is the solid
+frame at each fed end. The via columns are 40% of the estimate, so a second column of Via3
+and Via4 would take about 0.03 ohm off. The plates are 0.49 um thick, and the skin depth
+that RSMET and TMET give for aluminium at 5 GHz is about 1.5 um by hand, so the sheet
+resistance holds at both frequencies.
+
+.. list-table:: lomprim_slotcap against lomprim_cmim_ref, from ``make slotcap-analysis``
+   :header-rows: 1
+   :widths: 40 18 18
+
+   * - Figure
+     - lomprim_slotcap
+     - lomprim_cmim_ref
+   * - C between PLUS and MINUS
+     - 87.657 fF
+     - 100.643 fF
+   * - C at PLUS, MINUS and the substrate at ground
+     - 118.104 fF
+     - 101.877 fF
+   * - C per plate area (w l)
+     - 0.0793 fF/um2 over 1105.5 um2
+     - 1.530 fF/um2 over 65.77 um2
+   * - series R
+     - 0.1359 ohm with plate resistance
+     - 0.1509 ohm
+   * - Q at 1 GHz
+     - 13360 with plate resistance
+     - 10480
+   * - Q at 5 GHz
+     - 2672 with plate resistance
+     - 2097
+
+With its plate resistance the slotted capacitor has 10% less series resistance and 27%
+more Q than the MIM reference. Divided by the cell areas in ``doc/primitives.rst``, it
+takes 14 times the MIM reference's cell area per fF. Its PLUS also carries 30 fF to the
+substrate and the strips, against 1.2 fF for the MIM. Neither Q counts loss in the
+substrate, because Magic's netlist ties the substrate node to ground without resistance.
+
+Tests
+~~~~~
+
+``tests/test_slotcap_analysis.py`` holds the analysis to netlists in ``tests/cases/`` with
+known answers. A 2 ohm resistor in series with 100 fF must give 100 fF, 2 ohm and
+Q = 795.77 at 1 GHz within 0.1%. A 10 um cap_cmim (151.6 fF by the kit) beside or in
+series with an ideal capacitor gives C at 1.2501, 1.2499, 0.7501 and 0.7499 times the
+estimate, and the two outer cases must miss while the inner ones pass. A cap_cmim behind
+1.5 nH rises to 1.289 times the estimate at 5 GHz, and one beside 48.5 fF behind 984 ohm
+falls from 1.293 times at 1 GHz. Each must miss at that worst point. A capacitor-only
+netlist must pass with its R row printed as the listed miss. The tests also hold the
+estimates to hand formulas, including 80 vias per column. A missing or garbled netlist,
+one without the MINUS port, one without a capacitor between the plates or without a
+cap_cmim, a device that ngspice does not know, a missing or garbled geometry file, and a
+missing kit must each end with exit code 2.
+
+Listed miss
+~~~~~~~~~~~
+
+The series R of the slotted capacitor as Magic extracts it is the one listed miss, and the
+analysis prints it with its figures on every run. Its small negative value comes from the
+1 mohm resistor that ties the substrate node to ground. The row stands in
+``signoff/pending`` as ``lomprim:check:slotcap_analysis``.

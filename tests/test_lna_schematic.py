@@ -1,0 +1,44 @@
+"""The committed LNA schematic is what scripts/lna_schematic.py writes."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts/lna_schematic.py"
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=60,
+                          cwd=ROOT)
+
+
+def test_default_sizes_write_the_committed_schematic(tmp_path):
+    out = tmp_path / "lna.sch"
+    done = run(f"out={out}")
+    assert done.returncode == 0, done.stderr
+    assert out.read_bytes() == (ROOT / "xschem/lna.sch").read_bytes()
+
+
+def test_a_size_reaches_both_sides(tmp_path):
+    out = tmp_path / "lna.sch"
+    done = run(f"out={out}", "cn_w=3.35u")
+    assert done.returncode == 0, done.stderr
+    assert out.read_text().count("name=CN") == 2
+    assert out.read_text().count("w=3.35u l=6.8u") == 2
+
+
+@pytest.mark.parametrize("argument,words", [
+    ("rf_wide=3u", "no size named rf_wide"),
+    ("rf_w", "'rf_w' is not name=value"),
+    ("rf_w=", "'rf_w=' is not name=value"),
+    ("rf_w=wide", "rf_w = wide is not a size"),
+])
+def test_bad_argument_fails(tmp_path, argument, words):
+    out = tmp_path / "lna.sch"
+    done = run(f"out={out}", argument)
+    assert done.returncode == 2
+    assert words in done.stderr
+    assert not out.exists()

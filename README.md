@@ -28,17 +28,35 @@ with the locked file. `scripts/copy_lock.sh` copies the locked file in. `make st
 runs the LNA's schematic corners, crossings and sweeps outside CI and writes
 `doc/reports/schematic_study.txt`.
 
-The project's own layout checks and analyses stand beside signoff, and CI runs each
-of them: `make shield-check`, `make slotcap-check`, `make branch-match`,
-`make slotcap-analysis` and `make gate-analysis`. They are described in
+The project's own layout checks and analyses stand beside signoff, and CI runs each of
+them. The checks are Python modules in `checks/` with the targets `make shield-check`,
+`make slotcap-check`, `make branch-match`, `make ring-check`, `make gate-contacts` and
+`make pair-pattern`, described in `doc/checks.rst`. The analyses are Python modules in
+`analyses/` with the targets `make gate-analysis` and `make slotcap-analysis`, described in
+`doc/analyses.rst`. Each runs from the repository root as `python3 -m checks.NAME` or
+`python3 -m analyses.NAME`. The primitives themselves are described in
 `doc/primitives.rst`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `layout/` | Magic Tcl generators, one primitive a file, and the reference instances |
-| `xschem/` | schematics and symbols, netlisted for LVS with `lvs_netlist` set |
+| `layout/` | Magic Tcl generators, one primitive a file, and the reference instances in `reference.tcl` |
+| `xschem/` | schematics and symbols, netlisted for LVS with `lvs_netlist` set, and the testbenches |
+| `checks/` | the project's own layout checks |
+| `analyses/` | the gate and slotted-capacitor analyses and the LNA's schematic study |
+| `lomprim/` | readers shared by the checks and analyses, for GDS nets and SPICE netlists |
+| `scripts/` | build helpers for the set-up, the locked file and the LNA schematic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the project's tests, their cases and the planted faults |
-| `doc/` | the design documents |
+| `tests/` | the project's tests, their inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
+| `doc/` | the design documents and generated reports |
+
+## Adding a primitive
+
+A new cell touches these files. Its generator is `layout/lomprim_NAME.tcl`, and its
+reference instance lomprim_REF is an entry in `layout/reference.tcl`, with its schematic
+and symbol in `xschem/lomprim_REF.sch` and `xschem/lomprim_REF.sym`. The reference
+instance joins `CELLS` in the `Makefile` and `cells` under `[library]` in
+`signoff/lna.toml`. Its tests go in `tests/test_NAME.py` or the test file of its generator
+family, and its section in `doc/primitives.rst`. A cell that comes with an own check also
+gets a `[[fault]]` entry in `signoff/lna.toml`, with its patch in `tests/faults/`.
