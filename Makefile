@@ -7,7 +7,7 @@ CELLS += lomprim_slotcap
 CELLS += lomprim_cmim_ref lomprim_neutcap
 CELLS += lomprim_diffpair
 SCHEMATICS := $(CELLS) lna
-BENCHES := tb_dc tb_ac tb_noise tb_sparam tb_ip3 tb_op
+BENCHES := tb_dc tb_ac tb_noise tb_sparam tb_cm tb_ip3
 BENCHES += tb_diffpair
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -33,8 +33,10 @@ netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
+# Magic exits 0 after a Tcl parse error, so an old GDS must not survive a failed build.
 build/gds/%.gds: $(GENERATORS)
 	@mkdir -p $(@D) build/log
+	@rm -f $@
 	@LOMPRIM_CELL=$* LOMPRIM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
 		> build/log/$*.magic.log 2>&1 || { grep lomprim: build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS for $*"; exit 1; }
@@ -65,9 +67,9 @@ test: setup benches
 signoff: setup all
 	signoff run signoff/lna.toml
 
-# Schematic corners, crossings and the CN sweep, outside CI
+# The LNA on its extracted devices: corners and sweeps, outside CI
 study: setup netlists benches
-	$(PYTHON) -m analyses.schematic_study
+	$(PYTHON) -m analyses.lna_study
 
 lock-check:
 	signoff lock
@@ -153,6 +155,27 @@ build/gds/%.params.json: $(GENERATORS) checks/reference_params.tcl
 .PHONY: gate-contacts
 gate-contacts: $(GATE_CONTACT_CELLS:%=build/gds/%.gds) $(GATE_CONTACT_CELLS:%=build/gds/%.params.json)
 	@$(KLAYOUT_PYTHON) -m checks.gate_contacts $(foreach cell,$(GATE_CONTACT_CELLS),build/gds/$(cell).gds build/gds/$(cell).params.json)
+
+# The LNA's blocks placed at their drawn sizes before routing, with each block's box and the outline.
+# signoff judges core_area on the routed LNA.
+.PHONY: floorplan
+floorplan: build/gds/lna_floorplan.gds
+	@$(KLAYOUT_PYTHON) -m analyses.floorplan_boxes $< lna_floorplan
+
+# The LNA's devices drawn at their sizes and extracted, standing in for the schematic's model devices
+# in a DUT netlist for signoff sim -D dut_netlist=build/study/lna_devices.spice. Sizes: DEVICE_SIZES="cn=60".
+.PHONY: devices
+devices: build/netlist/lna.spice
+	@$(PYTHON) -m analyses.device_netlist $(DEVICE_SIZES) --out build/study/lna_devices.spice
+
+# Cgd and Cgs of MN and MP split into model, per-finger and wiring parts, on the cells that make devices
+# extracts. The script exits 2 when it cannot run. Not part of the CI run.
+DEVICE_SPLIT_CELLS := build/study/devices/extracted
+
+.PHONY: device-split
+device-split: devices
+	@$(PYTHON) -m analyses.device_split --nmos $(DEVICE_SPLIT_CELLS)/lna_mn.spice --pmos $(DEVICE_SPLIT_CELLS)/lna_mp.spice \
+		--mn-fingers 170 --mp-fingers 120 --runs build/sim/device_split
 
 clean:
 	rm -rf build

@@ -208,15 +208,7 @@ def read_cell(path):
     nets = Nets()
     for _, a, b, _ in resistors:
         nets.join(a, b)
-    port_of = {}
-    for port in PORTS:
-        root = nets.find(port)
-        if root in port_of:
-            raise AnalysisError(f"ports {port_of[root]} and {port} of {name} are one net")
-        port_of[root] = port
-
-    def net(node):
-        return port_of.get(nets.find(node), "")
+    net = nets.port_namer(PORTS, name, AnalysisError)
 
     active = [device for device in devices if net(device["nodes"][1]) == "G"]
     if not active:

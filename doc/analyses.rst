@@ -13,8 +13,9 @@ miss, with 1 on any other miss, and with 2 when it cannot run, for example on a 
 or garbled netlist, a missing kit file or an ngspice error. GNU make turns either failure
 into its own exit 2, and its message ``Error 1`` or ``Error 2`` keeps the analysis's
 code. CI runs ``make gate-analysis`` and ``make slotcap-analysis``.
-``analyses/schematic_study.py`` (``make study``) runs the LNA's schematic corners and is
-described in ``doc/lna.rst``.
+``analyses/lna_study.py`` (``make study``) runs the LNA on its extracted devices, and
+``analyses/device_split.py`` (``make device-split``) splits their gate capacitances. Both
+are described in ``doc/lna.rst``.
 
 Gate analysis
 -------------
@@ -109,8 +110,11 @@ the gate and drain nets.
      - 2.420
      - 4.884
 
-The Cgd hand values hold 7.736 fF from the model on both instances, and 1.247 fF
-(two-ended) and 0.840 fF (one-ended) of extracted gate-drain wiring.
+The Cgd hand values hold 7.736 fF from the model on both instances, and 0.848 fF
+(two-ended) and 0.685 fF (one-ended) of extracted gate-drain wiring. The hand Rg takes
+the gate bus as a plain 0.16 um track. The drawn bus has a Metal1 tooth down to each gate
+contact, which widens it over about half its length, so the measured bus part lies below
+the hand value.
 
 Limits
 ~~~~~~
@@ -133,9 +137,9 @@ Results
      - Ratio
    * - lomprim_nmos16
      - Rg, extracted contacts and wiring (ohm)
-     - 1.816
+     - 1.551
      - 1.679
-     - 1.081
+     - 0.924
    * - lomprim_nmos16
      - Rg, added poly (ohm)
      - 0.499
@@ -143,19 +147,19 @@ Results
      - 1.032
    * - lomprim_nmos16
      - Rg, total (ohm)
-     - 2.314
+     - 2.049
      - 2.162
-     - 1.070
+     - 0.948
    * - lomprim_nmos16
      - Cgd (fF)
-     - 8.985
-     - 8.983
+     - 8.586
+     - 8.583
      - 1.000
    * - lomprim_nmos16_1end
      - Rg, extracted contacts and wiring (ohm)
-     - 3.463
+     - 2.933
      - 3.358
-     - 1.031
+     - 0.873
    * - lomprim_nmos16_1end
      - Rg, added poly (ohm)
      - 1.542
@@ -163,45 +167,75 @@ Results
      - 1.010
    * - lomprim_nmos16_1end
      - Rg, total (ohm)
-     - 5.005
+     - 4.475
      - 4.884
-     - 1.025
+     - 0.916
    * - lomprim_nmos16_1end
      - Cgd (fF)
-     - 8.578
-     - 8.575
+     - 8.423
+     - 8.421
      - 1.000
 
 Every row passes, and Rg and Cgd moved by less than 0.005% over the sweep. The shorted run
-reads 9.11 ohm on both instances, more than their Rg. The added poly row compares the
+reads 9.36 ohm on both instances, more than their Rg. The added poly row compares the
 ladder with the closed formula, and the two agree within 3.2%. The model's Cgd of 0.48 fF
 per um of width at this bias lies above the 0.36 fF/um that section 2.1 of the process
 specification lists as the NMOS Miller capacitance (CMILLERN).
 
 The comparison tells the variants apart. Given as two-ended, the one-ended netlist
-measures a total Rg of 3.962 ohm against 2.162 ohm (ratio 1.833), and the two-ended
-netlist given as one-ended measures 3.358 ohm against 4.884 ohm (ratio 0.687). Both come
+measures a total Rg of 3.431 ohm against 2.162 ohm (ratio 1.587), and the two-ended
+netlist given as one-ended measures 3.093 ohm against 4.884 ohm (ratio 0.633). Both come
 from ``python3 -m analyses.gate_analysis --two-ended build/extracted/lomprim_nmos16_1end.spice
 --one-ended build/extracted/lomprim_nmos16.spice``, which exits with 1. An error of a
 factor of 2 in either the ladder or the hand formula would show in the added poly row as
 a ratio near 2 or 0.5.
 
-Contacting the gates at both ends lowers Rg of the 16-finger device by a factor of 2.16.
+Contacting the gates at both ends lowers Rg of the 16-finger device by a factor of 2.18.
 By the hand values the channel poly falls by four and the contacts, pad stubs and bus by
 two, and the Metal1 gate bus is the largest part in both variants, larger than all the
-poly. With the gate net's extracted capacitance in place, the gate network adds 4.618 ohm
-(one-ended) and 2.074 ohm (two-ended) to Re(Zin). The second gate bus and its pads add
-0.41 fF of extracted gate-drain wiring, so the two-ended device has 4.7% more Cgd.
+poly. With the gate net's extracted capacitance in place, the gate network adds 4.035 ohm
+(one-ended) and 1.822 ohm (two-ended) to Re(Zin). The second gate bus and its pads add
+0.16 fF of extracted gate-drain wiring, so the two-ended device has 1.9% more Cgd.
+
+.. list-table:: Rg against Cgd, from ``make gate-analysis``
+   :header-rows: 1
+   :widths: 24 12 12 18 18
+
+   * - Cell
+     - Gate ends
+     - Rg (ohm)
+     - Cgd (fF)
+     - Gate-drain wiring (fF)
+   * - lomprim_nmos16_1end
+     - 1
+     - 4.475
+     - 8.423
+     - 0.685
+   * - lomprim_nmos16
+     - 2
+     - 2.049
+     - 8.586
+     - 0.848
+   * - lomprim_nmos200
+     - 2
+     - 0.822
+     - 106.8
+     - 9.9
+
+Half the gate resistance for 2% more Cgd makes two-ended fingers the better trade in
+the LNA. The gate bus is drawn 0.38 um beyond the ends of the source and drain straps,
+so a strap end no longer faces the bus across the Metal1 space. Before that change the
+16-finger two-ended device had 1.247 fF of gate-drain wiring and lomprim_nmos200 15.4 fF.
 
 The LNA's MN
 ~~~~~~~~~~~~
 
 On lomprim_nmos200, 200 two-ended fingers in 5 rows of 40, ``make gate-analysis`` measures
-Rg = 0.955 ohm, of which the added poly is 0.040 ohm and the extracted contacts and wiring
-0.915 ohm, and Cgd = 112.2 fF. With the gate net's capacitance in place the gate network
-adds 1.039 ohm to Re(Zin). In the shunt-feedback stage a noise voltage in series with the
+Rg = 0.822 ohm, of which the added poly is 0.040 ohm and the extracted contacts and wiring
+0.782 ohm, and Cgd = 106.8 fF. With the gate net's capacitance in place the gate network
+adds 0.847 ohm to Re(Zin). In the shunt-feedback stage a noise voltage in series with the
 gate reaches the output much as one in series with the source does. Against the 50 ohm
-source of each side this Rg therefore adds about 1.9% to the source's noise and raises the
+source of each side this Rg therefore adds about 1.6% to the source's noise and raises the
 noise figure by less than 0.1 dB, by hand. It barely touches the input match, because it
 sits in series with a gate capacitance whose reactance at 1 GHz is several hundred ohm.
 
@@ -210,7 +244,7 @@ III.A, keeps the fingers near 1 um and contacts every gate on both sides, becaus
 resistance limits fmax and enters the noise figure. Our fingers follow it. At 1 GHz and
 with 200 fingers in parallel the poly part is small, and the 16-finger pair suggests that
 contacting one end only would make Rg up to about twice as large. The extracted contacts
-and wiring make 96% of Rg in MN, almost all of it gate wiring, so a wider gate bus or spine
+and wiring make 95% of Rg in MN, almost all of it gate wiring, so a wider gate bus or spine
 in the LNA layout lowers Rg more than any change in the finger.
 
 Tests and fault

@@ -110,3 +110,141 @@ Findings
      - The run time of the ip3 bench per corner, from signoff's logs.
      - schematic only, about 14 s a corner by wall time (:doc:`lna`); the extracted
        netlist not yet
+
+Second review and the re-centring plan
+--------------------------------------
+
+A second reading of the plan against the specification found findings 11 to 13. The
+review of the re-centring plan that followed found findings 14 to 18. Both are recorded
+in full in the plan's design review. The table gives each finding briefly, with what
+this repository now holds for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 11
+     - The lowest bandwidth of the specified range lies at ss, -40 C, 1.14 V, 90 uA with
+       wcs passives, a crossing that no row was held to.
+     - high
+     - The crossing is the corner slow_cold of ``signoff/lna.toml``, so every row holds
+       there in CI.
+     - exists on the schematic; the extracted-device study runs it (:doc:`lna`)
+   * - 12
+     - Supply current under mismatch was held only at tt, and at ff, 85 C, 1.2 V,
+       110 uA three of 20 samples passed 6 mA.
+     - high
+     - The corner fast_hot and the row ``supply_current_mismatch_hot``, every one of 20
+       samples at most 6 mA, judged on one instance per finger.
+     - exists; 300 samples on the schematic are in :doc:`lna`
+   * - 13
+     - A reciprocal calibration network reads the same K for a wrong formula.
+     - medium
+     - K is calibrated on non-reciprocal VCCS networks with hand K below and above 1,
+       and three wrong twins must miss.
+     - exists in ``tests/test_bench_calibration.py``
+   * - 14
+     - A series stack of the mirror diode at the same W/L carries less current than one
+       finger, and a model that draws mismatch once per instance overstates the spread.
+     - high
+     - MR is two series groups of 11 fingers, and every MOS of the schematic is one
+       instance per finger.
+     - exists
+   * - 15
+     - CN at half of the extracted Cgd sum takes both slow corners below 2 GHz.
+     - high
+     - CN chosen by a sweep on the extracted devices with RS in, at slow_cold, slow_hot
+       and fast_cold, isolation under mismatch included.
+     - exists, ``make study`` (:doc:`lna`)
+   * - 16
+     - RS of 20 ohm leaves common-mode K below 1 at slow_cold.
+     - high
+     - RS sized on common-mode K at slow_cold, with a common-mode bench and its
+       stretch row.
+     - exists, the ``cm`` bench and the RS sweep of ``make study``
+   * - 17
+     - A constant-gm bias spends its current at fast_hot, where there is none to spare.
+     - high
+     - The fallback is dropped. The design is re-centred on its extracted devices.
+     - exists, :doc:`lna`
+   * - 18
+     - The IIP3 bench took 25.5 minutes a corner on one instance per finger at a 1 ps
+       step.
+     - high
+     - A 5 ps step and 30 ns of settling, checked within 0.2 dB of the 1 ps step.
+     - exists; the schematic's times are in :doc:`lna`, the extracted LNA's not yet
+
+Separate devices in place of the interdigitated pairs
+-----------------------------------------------------
+
+The extracted-device study showed the interdigitated pairs coupling their two gates by
+106 fF (NMOS) and 71 fF (PMOS) and their two drains by 27 fF and 15 fF, with tt
+bandwidth at 1.69 GHz. We proposed drawing each pair as two separate folded lomprim_mos
+devices, mirrored about the axis in one guard ring, with both source spines joined by a
+bus on the axis. One reviewer, given only the requirements and this change, found the
+cases below by simulation and by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 19
+     - The evidence ran without the wiring allowance. With 50 fF per input and 40 fF
+       per output the same netlist gives 1.84 GHz at slow_hot.
+     - high
+     - The change is one step. The design is re-sized on top of it with the allowance in
+       every run.
+     - done, :doc:`lna`
+   * - 20
+     - The evidence halved drain-source wiring without a drawing, and kept the pair's
+       cross gate-drain wiring, which helped neutralise.
+     - high
+     - Judge only extracted drawings. lomprim_mos now takes Via1 and Metal2 only at the
+       column ends, and CN is swept again on the new cells.
+     - done; drain-source wiring of lomprim_nmos200 fell from 66 fF to 28 fF
+   * - 21
+     - Sources strapped through the guard ring would carry the branch current through a
+       Metal1 ring, with a drop that no row measures.
+     - medium
+     - The source spines join on a bus along the axis, not through the ring.
+     - done in ``layout/lna_devices.tcl``
+   * - 22
+     - Lower source resistance raises the current at fast_hot towards 6 mA.
+     - medium
+     - Check the fast_hot current under mismatch after each change.
+     - the mirror sweep of ``make study`` and the fast_hot row
+   * - 23
+     - Removing the cross couplings changes differential figures only, and the source
+       strap moves common-mode loss, where common-mode K has the least margin.
+     - medium
+     - Run the cm bench at every corner on the new cells.
+     - done, :doc:`lna`
+   * - 24
+     - Mirror symmetry cancels a horizontal process gradient only to second order in
+       isolation, and leaves an offset that no row measures.
+     - low
+     - Accepted. The kit's mismatch is random per finger, so no row can see the
+       difference between the two layouts.
+     - open, no own gradient run
+   * - 25
+     - With separate devices each CN route is about 20 um longer and the two routes cross.
+     - low
+     - Swap layers symmetrically at the crossing and include the routes in the LNA's
+       extraction.
+     - not built yet (LNA layout)
+   * - 26
+     - The cell schematics would flag S merged with the supply, and the plan still names
+       the interdigitated pair.
+     - low
+     - S stays its own port of the device cells, and the LNA joins it to the rail.
+     - done for the cells; the plan's text is not ours to change

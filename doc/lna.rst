@@ -2,27 +2,34 @@ LNA
 ===
 
 The LNA is a differential pair of current-reuse common-source stages with resistive
-shunt feedback. It has no inductor and is built from kit devices only. This page
-covers the schematic-level design. The layout and its extracted results follow in a
-later stage.
+shunt feedback. It has no inductor and is built from kit devices only. This page covers
+the design, re-centred on its own devices as extracted, and the benches that judge it.
+The whole layout follows in a later stage.
 
 Circuit
 -------
 
-Each side has an NMOS MN and a PMOS MP whose drains join at the output. The input pin
-drives the gate of MN directly, and the feedback resistor RF from the output back to
-the input sets both the input match and the bias of MN, which is diode-connected
-through RF at DC. The input also drives the gate of MP through the coupling capacitor
-CC, and MP is biased through RB from the mirror node. MP is therefore the current
-source at DC and a second transconductor at RF.
+Each side has an NMOS MN and a PMOS MP whose drains join at the drain node DP (DN on
+the other side). The input pin drives the gate of MN directly, and the feedback
+resistor RF from the drain node back to the input sets both the input match and the
+bias of MN, which is diode-connected through RF at DC. The input also drives the gate
+of MP through the coupling capacitor CC, and MP is biased through RB from the mirror
+node. MP is therefore the current source at DC and a second transconductor at RF. A
+series resistor RS leads from the drain node to the output pin.
 
-A diode-connected PMOS MR of 5 fingers takes the reference current that the IBIAS pin
-sinks, and each MP of 120 fingers mirrors it with a ratio of 24. The mirror node is
-the IBIAS pin itself. The cross-coupled capacitors CN tie each output to the opposite
-input and cancel part of the Miller feedback through Cgd for differential signals.
+The mirror diode is two series groups MRA and MRB of 11 PMOS fingers each. It takes
+the reference current that the IBIAS pin sinks, and each MP of 120 fingers mirrors
+it. The cross-coupled capacitors CN tie each drain node to the opposite input and
+cancel part of the Miller feedback through Cgd for differential signals. RS adds loss
+where the devices still have gain, which keeps Rollett K above 1 in both modes.
 
 The schematic is ``xschem/lna.sch``. It is written by ``scripts/lna_schematic.py``,
-which also writes the variants of the sweeps below.
+which also writes the variants of the study below. Every MOS is drawn as one instance
+per finger, with the shared diffusion that signoff's extraction gives a finger of
+lomprim_mos (``ad=as=0.19p``, ``pd=ps=1.38u``). The kit draws mismatch once per
+instance, so a device drawn as one instance of many fingers would move as a whole.
+The mismatch rows are therefore judged on one instance per finger, as the extracted
+netlist has them.
 
 .. list-table:: Devices per side
    :header-rows: 1
@@ -33,16 +40,19 @@ which also writes the variants of the sweeps below.
      - Size
    * - MN
      - sg13_lv_nmos
-     - 200 fingers of 1 um, L = 0.13 um
+     - 170 fingers of 1 um, L = 0.13 um, in 5 rows of 34
    * - MP
      - sg13_lv_pmos
-     - 120 fingers of 1 um, L = 0.13 um
-   * - MR (shared)
+     - 120 fingers of 1 um, L = 0.13 um, in 3 rows of 40
+   * - MRA, MRB (shared)
      - sg13_lv_pmos
-     - 5 fingers of 1 um, L = 0.13 um
+     - two series groups of 11 fingers of 1 um, L = 0.13 um
    * - RF
      - rppd
      - 2 um by 3.15 um, straight bar, 443 ohm by the kit's formula
+   * - RS
+     - rppd
+     - 7 um by 0.55 um, straight bar, 30.4 ohm by the kit's formula
    * - CC
      - cap_cmim
      - two 25 um by 25 um plates in parallel, 1.88 pF
@@ -51,11 +61,11 @@ which also writes the variants of the sweeps below.
      - 1 um by 14 um, straight bar, 20.0 kohm by the kit's formula
    * - CN
      - cap_cmim
-     - 6.8 um by 6.8 um, 70.4 fF
+     - 4.4 um by 4.4 um in the schematic, lomprim_neutcap of 30 fF per branch in layout
 
 CC is split into two plates because the kit's Magic cap_cmim generator draws at most
 30 um a side. The kit's resistor symbols compute their value with ``expr_eng()``,
-which this xschem leaves unevaluated, so RF and RB carry the same formula in
+which this xschem leaves unevaluated, so RF, RS and RB carry the same formula in
 ``expr()``. The resistor lines of the LVS netlist carry the body on ``sub!``.
 
 Ports
@@ -118,18 +128,39 @@ run sets ``cwire_in`` and ``cwire_out``.
    * - sparam
      - ``k_min``, ``s11_term_db``
      - Rollett K from 10 MHz to 50 GHz of the two-port terminated in 50 ohm per side
+   * - cm
+     - ``k_min``, ``k_min_ghz``, ``gain_db``
+     - both inputs driven in phase through 50 ohm per side (25 ohm common mode) and both
+       outputs terminated the same way, with the loads and the allowance as in sparam.
+       Rollett K of that two-port from 10 MHz to 50 GHz and its frequency, then the
+       common-mode gain at 1 GHz with the output port opened
    * - ip3
      - ``iip3_dbm``
      - tones at 1.00 and 1.01 GHz of -30 dBm available each, read over a 100 ns window
-       after settling, referred to the power available from the source
+       after 30 ns of settling at a 5 ps maximum step, referred to the power available
+       from the source
 
-The ``op`` bench of ``signoff/study.toml`` prints node levels and Cgd of MN and MP.
-It probes the devices by their schematic names, so it runs on the schematic only.
+signoff runs every bench with ngspice's KLU solver (``[spice]`` of ``signoff/lna.toml``).
+The default SPARSE solver took over 25 minutes on one AC sweep of the extracted-device
+netlist at slow_cold, where KLU took 17 s with the same figures at slow_hot. ngspice has
+no noise analysis with KLU, so the noise bench turns SPARSE back on for itself.
+
+The IIP3 bench once took a 1 ps step and 50 ns of settling, which ran 21.2 minutes a
+corner on the schematic with one instance per finger. Against that bench the 5 ps step
+and 30 ns of settling move IIP3 by -0.016 dB at tt and -0.034 dB at slow_hot, and a
+corner runs in 3.0 minutes with SPARSE. Those runs were made with ``signoff sim
+signoff/lna.toml ip3 --schematic --corner tt,slow_hot`` and with plain ngspice on the
+same decks.
 
 Each kind of figure is also measured by the same deck on a network with a known
 answer, in ``tests/test_bench_calibration.py``. The harness removes the LNA from the
 deck, puts in a network from ``tests/cases/`` and runs plain ngspice. All cases land
 within 0.2 dB or 2% of their hand values, and each wrong twin misses its hand value.
+K is calibrated on non-reciprocal VCCS two-ports with unequal port conductances, whose
+hand K the test computes from their Y-parameters. A reciprocal network has S12 = S21 and
+would read the same K for a formula with abs(S12)^2 in its denominator. A swap of S12
+and S21 throughout leaves K unchanged, so the twin that must miss reads S21 from the
+port-2 drive.
 
 .. list-table:: Calibration cases
    :header-rows: 1
@@ -170,6 +201,37 @@ within 0.2 dB or 2% of their hand values, and each wrong twin misses its hand va
      - 1.100
      - 1.1
      -
+   * - nonreciprocal_below_one
+     - k_min
+     - 0.6006
+     - 0.6006
+     - abs(S12)^2 in place of abs(S12 S21), 30.03. S21 read from the port-2 drive,
+       29.87. The maximum in place of the minimum, 4.599
+   * - nonreciprocal_above_one
+     - k_min
+     - 1.504
+     - 1.504
+     - the same three twins, 15.04, 12.00 and 2.500
+   * - shunt_feedback
+     - k_min
+     - 1.632
+     - 1.632
+     -
+   * - cross_coupled_below_one
+     - cm k_min
+     - 0.2537
+     - 0.2537
+     - common-mode bench driven and read differentially, 3.507
+   * - cross_coupled_above_one
+     - cm k_min
+     - 1.510
+     - 1.510
+     - the same twin, 6.020
+   * - cross_coupled_above_one
+     - cm gain_db
+     - 18.04
+     - 18.04
+     - the same twin, 12.04 dB
    * - attenuator at 85 C
      - nf_db
      - 6.726
@@ -177,7 +239,7 @@ within 0.2 dB or 2% of their hand values, and each wrong twin misses its hand va
      - circuit temperature taken as the reference, 6.02 dB
    * - cubic
      - iip3_dbm
-     - 1.240
+     - 1.243
      - 1.240
      - tone taken as twice its amplitude, 7.26 dBm
 
@@ -187,197 +249,765 @@ reference of 300 K in place of 290 K moves the noise figure by at most 0.15 dB f
 any network, which is inside the 0.2 dB tolerance, so that twin cannot miss. The test
 checks the shift itself instead.
 
-Schematic results
------------------
+Corners
+-------
 
-All figures in this section are from ``make study`` (``analyses/schematic_study.py``),
-which runs ``signoff sim --schematic`` and writes ``doc/reports/schematic_study.txt``.
-The corners are the specification's. The wiring allowance is 50 fF on each input and
-40 fF on each output.
+Every row holds at the specification's three corners and at two crossings of its ranges
+that signoff/lna.toml adds as corners of our own. slow_cold has the lowest bandwidth of
+the plan's schematic sweep and fast_hot the highest supply current. The project row
+``supply_current_mismatch_hot`` holds every one of 20 mismatch samples of the dc bench
+to 6 mA at fast_hot.
 
-.. list-table:: Locked corners with the wiring allowance
+.. list-table:: Corners
    :header-rows: 1
-   :widths: 14 10 10 10 10 10 10 10
+   :widths: 14 10 10 10 10 10 10
 
    * - Corner
-     - Gain (dB)
-     - BW (GHz)
-     - S11 (dB)
-     - NF (dB)
-     - S12 (dB)
-     - K min
-     - IIP3 (dBm)
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Passives
+     - IBIAS (uA)
+     - Set by
    * - tt
-     - 17.2
-     - 2.52
-     - -18.1
-     - 2.99
-     - -17.3
-     - 0.668
-     - 3.98
+     - tt
+     - 1.2
+     - 27
+     - typ
+     - 100
+     - the specification
    * - slow_hot
-     - 16.6
-     - 2.19
-     - -12.4
-     - 3.68
-     - -17.6
-     - 0.717
-     - 2.46
+     - ss
+     - 1.14
+     - 85
+     - wcs
+     - 90
+     - the specification
    * - fast_cold
-     - 18.0
-     - 2.87
-     - -21.8
-     - 2.27
-     - -17.1
-     - 0.631
-     - 4.98
+     - ff
+     - 1.26
+     - -40
+     - bcs
+     - 110
+     - the specification
+   * - slow_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+     - 90
+     - ours
+   * - fast_hot
+     - ff
+     - 1.2
+     - 85
+     - bcs
+     - 110
+     - ours
 
-The supply current at 1.2 V is 4.87 mA at tt, 4.29 mA at slow_hot and 5.47 mA at
-fast_cold. With 50 ohm on the outputs the input reflection is -5.0 dB at tt, which is
-why the input match row reads the operating condition. Without the allowance the
-slow_hot bandwidth is 2.46 GHz and its S11 -13.7 dB. ``signoff run`` also simulates
-the mismatch rows on the schematic. Over 20 samples at tt the supply current spans
-4.66 to 5.16 mA and the isolation -17.42 to -17.25 dB.
+Re-centring on the extracted devices
+------------------------------------
 
-Every binding row holds at all three corners with the allowance. slow_hot is the tight
-corner, with 9% margin on bandwidth, 0.32 dB on noise figure and 2.4 dB on input match.
+The schematic's devices miss the capacitance and resistance of their own layout. We
+therefore drew the LNA's devices at their real sizes and folding, extracted them, and
+put them into the schematic in place of the model devices. ``layout/lna_devices.tcl``
+draws four cells. lna_mn holds MN1 and MN2 as two folded lomprim_mos devices, mirrored
+about the cell's axis in one p+ ring, with the drain spines at the outer edges and both
+source spines joined by a Metal3 bus on the axis. lna_mp does the same for MP1 and MP2
+in one n-well ring. lna_mr is the stacked mirror diode and lna_cn the lomprim_neutcap
+pair. ``analyses/device_netlist.py`` (``make devices``) builds and extracts them with
+``signoff extract`` and writes the LNA netlist with the extracted cells in place.
 
-.. list-table:: Crossings with the wiring allowance
+The first cells drew each pair as one interdigitated lomprim_diffpair. Their two gates
+coupled by 106 fF in the NMOS pair and 71 fF in the PMOS pair, and tt bandwidth fell
+to 1.69 GHz without any wiring allowance (``signoff sim signoff/lna.toml dc ac
+--schematic --corner tt,slow_hot -D dut_netlist=build/study/lna_devices.spice`` on
+those cells). One reviewer read the change to separate mirrored devices before it was
+built, and :doc:`design_review` records the findings. Two changes to lomprim_mos and one
+to the cells followed. The gate bus now runs 0.38 um beyond the strap ends with a
+Metal1 tooth down to each gate contact. Via1 and Metal2 sit only at the end of each
+column that faces its bus, which cut the drain-source wiring of lomprim_nmos200 from
+66 fF to 28 fF. Each source bus between rows carries a Metal3 strap with Via2 along its
+length, which cut the source resistance of lna_mn from 0.93 to 0.32 ohm and of lna_mp
+from 1.40 to 0.43 ohm.
+
+.. list-table:: Gate capacitance of side A at the operating point, 1 GHz, tt (``make device-split``)
    :header-rows: 1
-   :widths: 30 10 10 10 10 10
+   :widths: 16 12 12 12 12
 
-   * - Crossing
-     - IDD (mA)
-     - Gain (dB)
-     - BW (GHz)
-     - S11 (dB)
-     - NF (dB)
-   * - ss, -40 C, 1.14 V, 90 uA, wcs passives
-     - 4.04
-     - 17.6
-     - 2.16
-     - -14.7
-     - 2.51
-   * - ff, 85 C, 1.2 V, 110 uA, bcs passives
-     - 5.73
-     - 16.8
-     - 2.92
-     - -22.3
-     - 3.39
-   * - ff, 85 C, 1.14 V, 90 uA, bcs passives
-     - 4.67
-     - 16.1
-     - 2.72
-     - -18.4
-     - 3.70
-   * - ss, 85 C, 1.14 V, 110 uA, bcs passives
-     - 5.16
-     - 16.4
-     - 2.68
-     - -19.0
-     - 3.67
-   * - ff, -40 C, 1.26 V, 90 uA, wcs passives
-     - 4.56
-     - 18.2
-     - 2.35
-     - -17.9
-     - 2.27
+   * - Part
+     - MN Cgd (fF)
+     - MN Cgs (fF)
+     - MP Cgd (fF)
+     - MP Cgs (fF)
+   * - model, one instance of ng fingers
+     - 70.14
+     - 129.53
+     - 44.35
+     - 97.56
+   * - per finger, less the model
+     - 12.05
+     - -8.45
+     - -3.18
+     - -31.40
+   * - wiring of the cell
+     - 8.32
+     - 31.74
+     - 5.96
+     - 23.01
+   * - total
+     - 90.51
+     - 152.82
+     - 47.13
+     - 89.17
 
-IDD in this table is at the crossing's supply. The highest current, 5.73 mA at ff,
-85 C, 1.2 V and 110 uA, stays under 6 mA. The lowest noise margin is at ff, 85 C,
-1.14 V and 90 uA, where the current is low and the devices hot.
+The split ran on the chosen cells, MN of 170 and MP of 120 fingers, at VGS = VDS =
+0.56 V and VSG = VSD = 0.6 V. The per-finger part is small because two effects of the
+kit's model card nearly cancel. The card counts the outer gate fringe once per instance,
+so single fingers add 33.5 fF to the Cgd of MN, and ``pre_layout=0`` on the extracted
+device lines shortens the overlap and takes 21.4 fF off again. The two sides of each
+cell couple by under 0.7 fF.
 
-Neutralisation
---------------
+Wiring allowance
+----------------
 
-The ``op`` bench gives Cgd(MN) + Cgd(MP) of 127.0 fF at tt, 122.3 fF at slow_hot
-and 132.6 fF at fast_cold. We swept CN from 0.3 to 1.1 times the tt sum, with the
-allowance, at slow_hot (SH) and fast_cold (FC).
+The extracted cells hold the wiring inside each device. The routes between the blocks,
+the pins and the shields are not drawn yet, so every RF run carries an allowance to
+ground on each pin (``cwire_in`` and ``cwire_out`` of ``bench_wiring``). The plan's
+allowance of 50 fF per input and 40 fF per output was set when the devices' own wiring
+was still part of it. We take 30 fF per input and 25 fF per output for the routes alone.
+The first floorplan puts each input route about 75 um along a 6 um channel over its
+shield, and each output route under 30 um from the drain spine through RS to the pin.
+The wiring budget check of the layout stage holds the drawn routes to this allowance.
+The attempts below give every figure with both allowances.
 
-.. list-table:: CN sweep
+Results
+-------
+
+All figures in this and the next sections are from ``make study``
+(``analyses/lna_study.py``), which runs ``signoff sim --schematic`` on the schematic
+and on the netlist with extracted devices and writes ``doc/reports/lna_study.txt``.
+The RF benches carry the study's allowance, and dc runs at 1.2 V.
+
+.. list-table:: Five corners, schematic and extracted devices (gain, NF and S in dB, bandwidth in GHz)
    :header-rows: 1
-   :widths: 10 10 10 10 10 10 10 10
 
-   * - CN/Cgd
-     - BW SH
+   * - corner
+     - netlist
+     - IDD mA
+     - gain dB
+     - bw GHz
+     - S11 dB
+     - NF dB
+     - S12 dB
+     - K
+     - K cm
+     - cm gain dB
+   * - tt
+     - schematic
+     - 5.063
+     - 17.11
+     - 2.753
+     - -17.8
+     - 3.138
+     - -15.73
+     - 1.373
+     - 1.212
+     - 17.11
+   * - tt
+     - devices
+     - 5.008
+     - 16.98
+     - 2.398
+     - -20.4
+     - 3.198
+     - -16.89
+     - 1.534
+     - 1.307
+     - 16.98
+   * - slow_hot
+     - schematic
+     - 4.45
+     - 16.53
+     - 2.41
+     - -16.07
+     - 3.844
+     - -15.62
+     - 1.389
+     - 1.209
+     - 16.53
+   * - slow_hot
+     - devices
+     - 4.41
+     - 16.35
+     - 2.108
+     - -15.01
+     - 3.905
+     - -16.93
+     - 1.548
+     - 1.3
+     - 16.36
+   * - fast_cold
+     - schematic
+     - 5.728
+     - 17.79
+     - 3.124
+     - -16.2
+     - 2.387
+     - -15.98
+     - 1.36
+     - 1.217
+     - 17.79
+   * - fast_cold
+     - devices
+     - 5.651
+     - 17.7
+     - 2.708
+     - -23.15
+     - 2.442
+     - -16.95
+     - 1.52
+     - 1.315
+     - 17.69
+   * - slow_cold
+     - schematic
+     - 4.44
+     - 17.64
+     - 2.455
+     - -18.01
+     - 2.568
+     - -15.98
+     - 1.367
+     - 1.19
+     - 17.64
+   * - slow_cold
+     - devices
+     - 4.39
+     - 17.48
+     - 2.144
+     - -18.77
+     - 2.618
+     - -17.2
+     - 1.522
+     - 1.281
+     - 17.48
+   * - fast_hot
+     - schematic
+     - 5.734
+     - 16.52
+     - 3.106
+     - -17.31
+     - 3.613
+     - -15.52
+     - 1.385
+     - 1.239
+     - 16.52
+   * - fast_hot
+     - devices
+     - 5.669
+     - 16.42
+     - 2.701
+     - -21.62
+     - 3.68
+     - -16.6
+     - 1.552
+     - 1.339
+     - 16.41
+
+Every binding row holds at all five corners with the extracted devices. slow_hot is the
+tight corner, with 5.4% margin on bandwidth, 0.095 dB on noise figure and 5.0 dB on input
+match. Isolation is tightest at fast_hot, with 1.6 dB of margin. The extracted devices
+cost 13% of bandwidth and under 0.1 dB of noise figure at every corner. On the schematic
+isolation comes closer to its limit (-15.5 dB at fast_hot), because the extracted cells
+add gate-drain wiring that CN and the layout's own coupling partly cancel.
+
+.. list-table:: Extracted devices against the schematic
+   :header-rows: 1
+
+   * - corner
+     - bw ratio
+     - NF difference dB
+   * - tt
+     - 0.871
+     - +0.06
+   * - slow_hot
+     - 0.875
+     - +0.06
+   * - fast_cold
+     - 0.867
+     - +0.06
+   * - slow_cold
+     - 0.873
+     - +0.05
+   * - fast_hot
+     - 0.870
+     - +0.07
+
+``signoff run`` holds the schematic to every row without the allowance, mismatch rows
+included. Over 300 samples at fast_hot (``signoff sim signoff/lna.toml dc --schematic
+--corner fast_hot --samples 300``) the schematic draws 5.514 to 5.902 mA, with a standard
+deviation of 0.059 mA around 5.734 mA.
+
+Sweeps
+------
+
+CN was swept on the extracted devices with RS in at slow_cold (SC), slow_hot (SH) and
+fast_cold (FC), with isolation under 20 mismatch samples at tt. Less CN gives bandwidth
+and input match and costs isolation. 28 fF is the smallest pair that lomprim_neutcap
+draws. We keep 30 fF, which leaves 1.9 dB of isolation under mismatch.
+
+.. list-table:: CN sweep on the extracted devices (bandwidth in GHz, S in dB)
+   :header-rows: 1
+
+   * - CN fF
+     - bw SC
+     - S11 SC
+     - S12 SC
+     - K SC
+     - bw SH
      - S11 SH
      - S12 SH
      - K SH
+     - bw FC
+     - S11 FC
      - S12 FC
      - K FC
-     - BW FC
-   * - 0.3
-     - 2.43
-     - -15.8
-     - -15.7
-     - 0.620
-     - -15.4
-     - 0.579
-     - 3.14
-   * - 0.4
-     - 2.33
-     - -14.5
-     - -16.9
-     - 0.645
-     - -16.2
-     - 0.595
-     - 3.03
-   * - 0.5
-     - 2.23
-     - -13.1
-     - -17.6
-     - 0.685
-     - -16.9
-     - 0.616
-     - 2.93
-   * - 0.55
-     - 2.19
-     - -12.5
-     - -17.6
-     - 0.712
-     - -17.1
-     - 0.629
-     - 2.88
-   * - 0.7
-     - 2.07
-     - -10.6
-     - -17.6
-     - 0.901
-     - -17.1
-     - 0.688
-     - 2.74
-   * - 0.9
-     - 1.92
-     - -8.45
-     - -17.6
-     - 1.00
-     - -17.1
-     - 0.878
-     - 2.57
-   * - 1.1
-     - 1.80
-     - -6.65
-     - -17.6
-     - 0.363
-     - -17.1
-     - 1.24
-     - 2.42
+     - S12 tt mismatch worst
+   * - 28
+     - 2.156
+     - -18.99
+     - -17.06
+     - 1.51
+     - 2.12
+     - -15.19
+     - -16.78
+     - 1.54
+     - 2.722
+     - -23.14
+     - -16.85
+     - 1.51
+     - -16.74
+   * - 30
+     - 2.144
+     - -18.77
+     - -17.2
+     - 1.52
+     - 2.108
+     - -15.01
+     - -16.93
+     - 1.55
+     - 2.708
+     - -23.15
+     - -16.95
+     - 1.52
+     - -16.87
+   * - 35
+     - 2.11
+     - -18.12
+     - -17.59
+     - 1.55
+     - 2.075
+     - -14.51
+     - -17.35
+     - 1.58
+     - 2.671
+     - -23.16
+     - -17.23
+     - 1.54
+     - -17.22
+   * - 40
+     - 2.076
+     - -17.41
+     - -18
+     - 1.57
+     - 2.041
+     - -13.98
+     - -17.77
+     - 1.6
+     - 2.635
+     - -23.17
+     - -17.52
+     - 1.57
+     - -17.57
+   * - 50
+     - 2.015
+     - -16
+     - -18.73
+     - 1.61
+     - 1.981
+     - -12.99
+     - -18.54
+     - 1.63
+     - 2.567
+     - -23.19
+     - -18.05
+     - 1.61
+     - -18.22
 
-Bandwidth and S11 are in GHz and dB. More CN improves isolation up to about half of
-the Cgd sum, where RF sets the isolation near -17.5 dB, and beyond that it only costs
-slow_hot bandwidth and input match. We keep CN at 70.4 fF, 0.55 times the sum. It
-leaves 2.1 dB of isolation margin at fast_cold, and 0.19 GHz of bandwidth and 2.4 dB
-of input match at slow_hot.
+RS sets the common-mode K at slow_cold and costs a little noise figure. 15 ohm leaves
+common-mode K below 1. We keep 30 ohm, with common-mode K 1.27.
+
+.. list-table:: RS sweep on the extracted devices
+   :header-rows: 1
+
+   * - RS
+     - K cm SC
+     - K SC
+     - bw SH GHz
+     - NF SH dB
+   * - 15 ohm
+     - 0.974
+     - 1.18
+     - 2.109
+     - 3.853
+   * - 20 ohm
+     - 1.08
+     - 1.31
+     - 2.11
+     - 3.87
+   * - 30 ohm
+     - 1.27
+     - 1.51
+     - 2.108
+     - 3.904
+   * - 40 ohm
+     - 1.45
+     - 1.69
+     - 2.104
+     - 3.937
+
+The mirror diode of two groups of 11 fingers holds the supply current under 6 mA at
+fast_hot under mismatch. Two groups of 10 pass 6 mA at fast_cold and fast_hot, and two
+groups of 12 lose current, and with it bandwidth and noise figure, at the slow corners.
+
+.. list-table:: Mirror diode sweep on the extracted devices, IDD in mA at 1.2 V
+   :header-rows: 1
+
+   * - MR
+     - tt
+     - slow_hot
+     - fast_cold
+     - slow_cold
+     - fast_hot
+     - fast_hot worst of 20
+   * - 2 x 10
+     - 5.428
+     - 4.784
+     - 6.117
+     - 4.756
+     - 6.145
+     - 6.239
+   * - 2 x 11
+     - 5.008
+     - 4.41
+     - 5.651
+     - 4.39
+     - 5.669
+     - 5.748
+   * - 2 x 12
+     - 4.652
+     - 4.093
+     - 5.256
+     - 4.081
+     - 5.266
+     - 5.34
+
+Attempts
+--------
+
+Bandwidth and noise figure trade against each other at slow_hot through the number of
+MN fingers, CN and RF. Each attempt below changes the chosen design as named and runs
+at slow_hot (SH), slow_cold (SC) and fast_hot (FH), with both allowances. More MN
+fingers buy noise figure and cost bandwidth, and so does a longer RF. With the plan's
+allowance four attempts hold both rows at slow_hot, each by about 1% of bandwidth. We
+chose MN of 170 fingers with CN of 30 fF, which holds both rows with either allowance
+and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
+
+.. list-table:: Attempts on the extracted devices (study: 30 and 25 fF, plan: 50 and 40 fF)
+   :header-rows: 1
+
+   * - attempt
+     - allowance
+     - IDD FH mA
+     - bw SH
+     - NF SH
+     - bw SC
+     - NF SC
+     - bw FH
+     - NF FH
+     - S11 SH
+     - S12 worst
+   * - CN 50 fF, MN 180
+     - study
+     - 5.681
+     - 1.950
+     - 3.871
+     - 1.980
+     - 2.593
+     - 2.521
+     - 3.650
+     - -13.20
+     - -17.66
+   * - CN 50 fF, MN 180
+     - plan
+     - 5.681
+     - 1.875
+     - 3.874
+     - 1.904
+     - 2.596
+     - 2.420
+     - 3.652
+     - -12.74
+     - -17.80
+   * - CN 35 fF, MN 160
+     - study
+     - 5.656
+     - 2.118
+     - 3.953
+     - 2.158
+     - 2.655
+     - 2.719
+     - 3.725
+     - -14.30
+     - -16.98
+   * - CN 35 fF, MN 160
+     - plan
+     - 5.656
+     - 2.028
+     - 3.956
+     - 2.067
+     - 2.657
+     - 2.600
+     - 3.727
+     - -13.80
+     - -17.15
+   * - CN 35 fF, MN 160, RF 3.4 um
+     - study
+     - 5.656
+     - 2.056
+     - 3.858
+     - 2.096
+     - 2.583
+     - 2.643
+     - 3.624
+     - -13.47
+     - -17.04
+   * - CN 35 fF, MN 160, RF 3.4 um
+     - plan
+     - 5.656
+     - 1.969
+     - 3.861
+     - 2.008
+     - 2.585
+     - 2.527
+     - 3.626
+     - -13.00
+     - -17.23
+   * - CN 30 fF, MN 160
+     - study
+     - 5.656
+     - 2.153
+     - 3.953
+     - 2.194
+     - 2.654
+     - 2.758
+     - 3.724
+     - -14.82
+     - -16.67
+   * - CN 30 fF, MN 160
+     - plan
+     - 5.656
+     - 2.060
+     - 3.955
+     - 2.099
+     - 2.656
+     - 2.635
+     - 3.727
+     - -14.29
+     - -16.85
+   * - CN 30 fF, MN 170 (chosen)
+     - study
+     - 5.669
+     - 2.108
+     - 3.905
+     - 2.144
+     - 2.618
+     - 2.701
+     - 3.680
+     - -15.01
+     - -16.60
+   * - CN 30 fF, MN 170 (chosen)
+     - plan
+     - 5.669
+     - 2.020
+     - 3.908
+     - 2.054
+     - 2.620
+     - 2.584
+     - 3.682
+     - -14.48
+     - -16.78
+   * - CN 30 fF, MN 180
+     - study
+     - 5.681
+     - 2.073
+     - 3.869
+     - 2.104
+     - 2.592
+     - 2.657
+     - 3.648
+     - -15.16
+     - -16.53
+   * - CN 30 fF, MN 180
+     - plan
+     - 5.681
+     - 1.988
+     - 3.872
+     - 2.018
+     - 2.594
+     - 2.545
+     - 3.651
+     - -14.64
+     - -16.71
+   * - CN 35 fF, MN 200
+     - study
+     - 5.701
+     - 1.975
+     - 3.805
+     - 1.998
+     - 2.545
+     - 2.539
+     - 3.592
+     - -14.95
+     - -16.68
+   * - CN 35 fF, MN 200
+     - plan
+     - 5.701
+     - 1.900
+     - 3.808
+     - 1.922
+     - 2.548
+     - 2.438
+     - 3.595
+     - -14.44
+     - -16.84
+   * - CN 35 fF, MN 160, MP 132, MR 2 x 12
+     - study
+     - 5.731
+     - 2.106
+     - 3.906
+     - 2.153
+     - 2.620
+     - 2.710
+     - 3.685
+     - -14.52
+     - -16.98
+   * - CN 35 fF, MN 160, MP 132, MR 2 x 12
+     - plan
+     - 5.731
+     - 2.019
+     - 3.909
+     - 2.064
+     - 2.623
+     - 2.594
+     - 3.687
+     - -14.01
+     - -17.15
+
+Floorplan
+---------
+
+``layout/lna_floorplan.tcl`` places the LNA's blocks at their drawn sizes before any
+routing, mirror-symmetric about the vertical axis, and ``make floorplan`` prints each
+block's box and the outline. The device cells are those of the study, at the chosen
+sizes. The NMOS pair sits at the bottom centre with the PMOS pair above it, then the
+mirror, CN, and the coupling capacitors with RB at the top. RF and RS sit beside the
+NMOS pair, next to its outward drain spines, and each input runs up a 6 um channel over
+its shield at the block's side. The mirror sits on the axis, because beside the PMOS
+pair it would break the symmetry and widen the block past the area limit.
+
+.. list-table:: Placed blocks from ``make floorplan``, in um (right-hand copies mirror x)
+   :header-rows: 1
+   :widths: 26 10 10 10 10 12
+
+   * - Block
+     - x0
+     - y0
+     - x1
+     - y1
+     - Area (um2)
+   * - CC, two 25 um plates, left
+     - -30.000
+     - 57.260
+     - -3.800
+     - 110.260
+     - 1388.6
+   * - RB, left
+     - -2.700
+     - 57.080
+     - -1.300
+     - 72.300
+     - 21.3
+   * - input shield, left
+     - -33.605
+     - 0.500
+     - -28.605
+     - 56.600
+     - 280.5
+   * - lna_cn
+     - -8.660
+     - 42.560
+     - 8.660
+     - 55.260
+     - 220.0
+   * - lna_mr
+     - -9.215
+     - 34.480
+     - 9.215
+     - 40.560
+     - 112.1
+   * - lna_mp in its n-well ring
+     - -24.205
+     - 20.300
+     - 24.205
+     - 30.980
+     - 517.0
+   * - RF, left
+     - -26.785
+     - 15.100
+     - -22.415
+     - 17.500
+     - 10.5
+   * - lna_mn in its p+ ring
+     - -20.625
+     - 2.470
+     - 20.625
+     - 17.330
+     - 613.0
+   * - RS, left
+     - -24.185
+     - 7.100
+     - -22.415
+     - 14.500
+     - 13.1
+   * - outline
+     - -35.105
+     - 0.000
+     - 35.105
+     - 111.260
+     - 7811.6
+
+The outline is 70.21 um by 111.26 um, 7811.6 um2 against the 10000 um2 of the core_area
+row. The kit's DRC deck passed the floorplan with MN of 180 fingers (``run_drc.py
+--no_density``, antenna and density rules not run). It was not run again at 170 fingers. The supply channel between the PMOS pair and the mirror is
+3.5 um, because the buried n-layer under two wells that are not yet joined needs 3.2 um
+(NBL.c). The other channels are 2 to 3 um, and their widths are estimates until the
+routes are drawn.
 
 Open items
 ----------
 
-The stretch stability row is missed at every corner. K falls below 1 above about
-7 GHz and is lowest near 20 GHz. In the CN sweep K reaches 1 at slow_hot only near
-0.9 times the Cgd sum, where bandwidth and input match fail, and fast_cold still
-reads 0.878. Three further attempts in the study changed RF to 395 and 490 ohm and CC
-to about 1.2 pF. None lifted K min above 0.756. The best figure at the chosen sizes
-is 0.631 at fast_cold, and the row stays in ``signoff/pending`` as unmet.
-
-The IIP3 bench takes about 14 s a corner on the schematic (``signoff sim ... ip3
---corner tt -j 1``, wall time). The extracted netlist will be slower.
+The LNA is not laid out, so every row is judged on the schematic in CI, and the study's
+extracted devices are run outside CI. The crossings other than slow_cold and fast_hot
+(ff at 85 C with 1.14 V and 90 uA, and slow transistors with fast passives and the
+reverse) run on the extracted LNA in the layout stage.

@@ -90,11 +90,19 @@ MOS transistor
 ``lomprim_mos`` (``layout/lomprim_mos.tcl``) draws a multi-finger sg13_lv_nmos or
 sg13_lv_pmos. A row is one diffusion stripe with the poly fingers across it. Source and
 drain columns alternate between the fingers, each with a stack of contacts and a Metal1
-strap with Via1 up to Metal2. Drain straps run up to a Metal2 drain bus and source straps
-run down to a Metal2 source bus, so drain and source are fed from opposite sides of the
-row. Every finger has a poly pad and contact at both ends, and Metal1 gate buses join the
-pads to a Metal1 gate spine on the left. Metal3 spines join the source buses on the left
+strap. Drain straps reach up to a Metal2 drain bus and source straps down to a Metal2
+source bus, so drain and source are fed from opposite sides of the row. Each strap takes
+Via1 and a short Metal2 stub only at the end that faces its own bus, and keeps the
+contact width elsewhere, so neighbouring drain and source straps face each other on
+Metal1 alone. Every finger has a poly pad and contact at both ends. The Metal1 gate
+buses run 0.38 um beyond the strap ends, with a tooth down to each gate contact, and
+join the pads to a Metal1 gate spine on the left. Metal3 spines join the source buses on the left
 and the drain buses on the right.
+
+Both choices cut wiring capacitance that the LNA's gain multiplies. In the extraction
+of ``make gate-analysis`` lomprim_nmos200 has 28 fF of drain-source wiring, against 66 fF
+with Via1 over the whole strap, and 9.9 fF of gate-drain wiring, against 15.4 fF with the
+bus beside the strap ends. The source and drain resistance rose by 2.5% and Rg fell.
 
 The finger pitch is L + 0.38 um, which is 0.51 um at L = 0.13 um. A row is W + 1.30 um
 tall, and the device adds one more 1.30 um bus region. A dummy finger sits at each end of

@@ -145,6 +145,17 @@ proc lomprim::json_object {values {indent ""}} {
     return "\{\n[join $fields ",\n"]\n$indent\}"
 }
 
+# Draw CELL from a table of makers, which live in SPACE, and write its GDS
+proc lomprim::build_from {space cells cell path what} {
+    if {![dict exists $cells $cell]} {
+        fail "no $what named '$cell'"
+    }
+    lassign [dict get $cells $cell] maker params
+    new_cell $cell
+    namespace eval $space [list $maker $params]
+    write_gds $cell $path
+}
+
 proc lomprim::write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]

@@ -31,6 +31,19 @@ namespace eval lomprim::mos {
     variable gate_track {0.16 0.32}
     variable pad_half_min 0.15
     variable gate_spine 0.30
+
+    # The gate bus runs outside the contacts, with a Metal1 tooth down over each contact,
+    # so that the source and drain straps end facing the gaps between teeth, 0.38 um from
+    # the bus, rather than the bus 0.18 um away. The tooth covers its contact by M1.c1.
+    variable bus_track {0.36 0.52}
+    variable m1_end_over_cont 0.05
+
+    # Source and drain columns take Via1 and a Metal2 stub only at the end that faces their bus,
+    # so that drain and source face each other on Metal1 alone, and away from the via the Metal1
+    # strap keeps the contact width. Via1 lies 0.065 to 0.265 um in from the diffusion edge, and
+    # Metal1 and Metal2 enclose it by 0.045 um at the stub's inner end.
+    variable via_from_edge 0.065
+    variable stub_length 0.31
 }
 
 # Device type, finger width and length, shared with the pair generator
@@ -123,18 +136,36 @@ proc lomprim::mos::contact_stack {w} {
     list $stack_y0 [expr {$stack_y0 + $stack_h}]
 }
 
-# Diffusion contacts, Metal1 strap and Via1 of one column
-proc lomprim::mos::column {frame diffc column_x stack w} {
+# Diffusion contacts, Metal1 strap and Via1 of one column; via is full for Via1 over the whole
+# strap, or top or bottom for Via1 at that end only, in row coordinates
+proc lomprim::mos::column {frame diffc column_x stack w {via full}} {
     variable cont
     variable column_m1
     variable via_region
+    variable via_from_edge
+    variable stub_length
     lassign $stack stack_y0 stack_y1
     set cx [expr {$column_x + $cont / 2.0}]
     set half_m1 [expr {$column_m1 / 2.0}]
     set half_via [expr {$via_region / 2.0}]
     row_rect $frame $diffc $column_x $stack_y0 [expr {$column_x + $cont}] $stack_y1
-    row_rect $frame metal1 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
-    row_rect $frame v1 [expr {$cx - $half_via}] 0.065 [expr {$cx + $half_via}] [expr {$w - 0.065}]
+    if {$via eq "full"} {
+        row_rect $frame metal1 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
+        row_rect $frame v1 [expr {$cx - $half_via}] $via_from_edge [expr {$cx + $half_via}] [expr {$w - $via_from_edge}]
+        return
+    }
+    if {$via ni {top bottom}} {
+        lomprim::fail "column via must be full, top or bottom, got '$via'"
+    }
+
+    # Strap at the contact width, widened over the via
+    set edge [expr {$via eq "top" ? $w : 0}]
+    set inward [expr {$via eq "top" ? -1 : 1}]
+    row_rect $frame metal1 $column_x 0.02 [expr {$column_x + $cont}] [expr {$w - 0.02}]
+    row_rect $frame metal1 [expr {$cx - $half_m1}] [expr {$edge + $inward * 0.02}] \
+        [expr {$cx + $half_m1}] [expr {$edge + $inward * $stub_length}]
+    row_rect $frame v1 [expr {$cx - $half_via}] [expr {$edge + $inward * $via_from_edge}] \
+        [expr {$cx + $half_via}] [expr {$edge + $inward * ($via_from_edge + $via_region)}]
 }
 
 # Dummy finger whose gate pad, below the row at bottom, lands on a Metal2 bus with Via1
@@ -167,6 +198,9 @@ proc lomprim::mos::draw {args} {
     variable pad_end
     variable gate_track
     variable pad_half_min
+    variable bus_track
+    variable m1_end_over_cont
+    variable stub_length
 
     set params [params {*}$args]
     dict with params {}
@@ -179,6 +213,8 @@ proc lomprim::mos::draw {args} {
     set half_pad [expr {max($pad_half_min, $l / 2.0)}]
     set half_m1 [expr {$column_m1 / 2.0}]
     lassign $gate_track track0 track1
+    lassign $bus_track bus0 bus1
+    set half_tooth [expr {$cont / 2.0 + $m1_end_over_cont}]
 
     # Horizontal plan
     set diff_x0 $x
@@ -223,25 +259,34 @@ proc lomprim::mos::draw {args} {
             }
         }
 
-        # Gate buses out to the spine
-        set bus_end [expr {[lindex $centre_x $last] + 0.13}]
+        # Gate buses out to the spine: the lead on the contact track up to the first tooth, then the bus
+        set first_x [lindex $centre_x $first]
+        set bus_end [expr {[lindex $centre_x $last] + $half_tooth}]
         foreach side [expr {$gate_ends == 2 ? {1 -1} : {1}}] {
             set edge [expr {$side > 0 ? $w : 0}]
             row_rect $frame metal1 $gate_spine_x0 [expr {$edge + $side * $track0}] \
-                $bus_end [expr {$edge + $side * $track1}]
+                $first_x [expr {$edge + $side * $track1}]
+            row_rect $frame metal1 $first_x [expr {$edge + $side * $bus0}] \
+                $bus_end [expr {$edge + $side * $bus1}]
+            for {set j $first} {$j <= $last} {incr j} {
+                set cx [lindex $centre_x $j]
+                row_rect $frame metal1 [expr {$cx - $half_tooth}] [expr {$edge + $side * $track0}] \
+                    [expr {$cx + $half_tooth}] [expr {$edge + $side * $bus1}]
+            }
             set ya [expr {$r % 2 ? $base + $w - $edge - $side * $track1 : $base + $edge + $side * $track0}]
             set yb [expr {$r % 2 ? $base + $w - $edge - $side * $track0 : $base + $edge + $side * $track1}]
             lappend gate_rows $ya $yb
         }
 
-        # Source and drain columns up to their buses
+        # Source and drain columns, each with a Metal2 stub across the gate bus to its own bus
         for {set i 0} {$i < $columns} {incr i} {
             set cx [expr {[lindex $column_x $i] + $cont / 2.0}]
-            column $frame $diffc [lindex $column_x $i] $stack $w
             if {[lindex $role $i] eq "D"} {
-                row_rect $frame metal2 [expr {$cx - $half_m1}] 0.02 [expr {$cx + $half_m1}] [expr {$w + 0.5}]
+                column $frame $diffc [lindex $column_x $i] $stack $w top
+                row_rect $frame metal2 [expr {$cx - $half_m1}] [expr {$w - $stub_length}] [expr {$cx + $half_m1}] [expr {$w + 0.5}]
             } else {
-                row_rect $frame metal2 [expr {$cx - $half_m1}] -0.5 [expr {$cx + $half_m1}] [expr {$w - 0.02}]
+                column $frame $diffc [lindex $column_x $i] $stack $w bottom
+                row_rect $frame metal2 [expr {$cx - $half_m1}] -0.5 [expr {$cx + $half_m1}] $stub_length
             }
         }
     }

@@ -93,11 +93,5 @@ proc lomprim::reference::cap_with_ports {params} {
 
 proc lomprim::reference::build {cell path} {
     variable cells
-    if {![dict exists $cells $cell]} {
-        lomprim::fail "no reference instance named '$cell'"
-    }
-    lassign [dict get $cells $cell] maker params
-    lomprim::new_cell $cell
-    $maker $params
-    lomprim::write_gds $cell $path
+    lomprim::build_from ::lomprim::reference $cells $cell $path "reference instance"
 }

@@ -84,3 +84,13 @@ class Nets:
     def join(self, a, b):
         self.parent[self.find(a)] = self.find(b)
 
+    def port_namer(self, ports, cell, error=NetlistError):
+        """A function that names the port a node's net reaches, or ''; two ports on one net are an ERROR."""
+        port_of = {}
+        for port in ports:
+            root = self.find(port)
+            if root in port_of:
+                raise error(f"ports {port_of[root]} and {port} of {cell} are one net")
+            port_of[root] = port
+        return lambda node: port_of.get(self.find(node), "")
+

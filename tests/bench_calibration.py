@@ -19,6 +19,7 @@ FIGURES = {
     "ac": ["gain_db", "bw_ghz", "s11_db", "s11_term_db", "s12_db"],
     "noise": ["nf_db"],
     "sparam": ["k_min", "s11_term_db"],
+    "cm": ["k_min", "k_min_ghz", "gain_db"],
     "ip3": ["iip3_dbm"],
 }
 
@@ -148,7 +149,7 @@ def figures(log, names):
 
 
 def measure(bench, network, temp=27, patches=(), deck=None):
-    """The figures of BENCH (dc, ac, noise, sparam, ip3) on the network in tests/cases/NETWORK."""
+    """The figures of BENCH (dc, ac, noise, sparam, cm, ip3) on the network in tests/cases/NETWORK."""
     deck = Path(deck or BENCHES / f"tb_{bench}.spice")
     text = prepare(deck, CASES / network, temp, patches)
 

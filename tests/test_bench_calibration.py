@@ -83,6 +83,105 @@ RC_BW_GHZ = POLE * math.sqrt(10 ** 0.3 * (1 + (1e8 / POLE) ** 2) - 1) / 1e9
 K_SERIES = 1.1
 
 
+# Rollett K on the grid of the sparam and cm decks
+
+def k_sweep():
+    """ngspice spreads the 370 points of dec 100 evenly from 10 MHz to 50 GHz, so they miss the decades."""
+    return [1e7 * 5000 ** (k / 369) for k in range(370)]
+
+
+def rollett(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def closed_form_k(g11, g22, y12, y21):
+    """K from Y where y12 and y21 are real."""
+    return (2 * g11 * g22 - y12 * y21) / abs(y12 * y21)
+
+
+def rollett_with_s12_squared(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12) ** 2)
+
+
+def rollett_with_s12_read_as_s21(s11, s12, s21, s22):
+    return rollett(s11, s12, s12, s22)
+
+
+def rollett_sweep(network, figure=rollett):
+    return [figure(*s_parameters(*network(f))) for f in k_sweep()]
+
+
+def k_min(network, figure=rollett):
+    return min(rollett_sweep(network, figure))
+
+
+def k_max(network):
+    return max(rollett_sweep(network))
+
+
+def k_min_ghz(network):
+    values = rollett_sweep(network)
+    return k_sweep()[values.index(min(values))] / 1e9
+
+
+def j_omega(f):
+    return 2j * math.pi * f
+
+
+# Per side: 50 ohm at the input; 500 ohm and 200 ohm + 1 pF at the output; 50 mS forward, +1 mS reverse
+def below_one(f):
+    branch = 1 / (200 + 1 / (j_omega(f) * 1e-12))
+    return 1 / 50, 1e-3, 50e-3, 1 / 500 + branch + j_omega(f) * LOAD
+
+
+# Per side: 200 ohm and 100 ohm + 5 nH at the input; 125 ohm at the output; 40 mS forward, -4 mS reverse
+def above_one(f):
+    branch = 1 / (100 + j_omega(f) * 5e-9)
+    return 1 / 200 + branch, -4e-3, 40e-3, 1 / 125 + j_omega(f) * LOAD
+
+
+# Symmetric networks as (own side, other side) blocks of Y. A differential port of 50 ohm per side
+# sees own - other against 50 ohm, and a common-mode port of 25 ohm sees 2 (own + other) against 25 ohm,
+# which is own + other against 50 ohm.
+def cross_coupled_below_one(f):
+    trap = 1 / (100 + 1 / (j_omega(f) * 2.8e-12 + 1 / (j_omega(f) * 1e-9)))
+    own = (1 / 100 + trap, 0, 40e-3, 1 / 200 + 1 / 400 + j_omega(f) * LOAD)
+    other = (0, 2e-3, 0, -1 / 400)
+    return own, other
+
+
+def cross_coupled_above_one(f):
+    branch = 1 / (100 + j_omega(f) * 5e-9)
+    own = (1 / 100 + branch, 0, 40e-3, 1 / 200 + 1 / 400 + j_omega(f) * LOAD)
+    other = (0, 1e-3, 0, -1 / 400)
+    return own, other
+
+
+CROSS_COUPLED = [pytest.param("cross_coupled_below_one.spice", cross_coupled_below_one, id="below_one"),
+                 pytest.param("cross_coupled_above_one.spice", cross_coupled_above_one, id="above_one")]
+
+
+def differential(halves):
+    def network(f):
+        own, other = halves(f)
+        return tuple(mine - theirs for mine, theirs in zip(own, other))
+    return network
+
+
+def common(halves):
+    def network(f):
+        own, other = halves(f)
+        return tuple(mine + theirs for mine, theirs in zip(own, other))
+    return network
+
+
+def open_gain_db(network, f=1e9):
+    y11, y12, y21, y22 = network(f)
+    return db(-y21 / y22)
+
+
 def noise_figure_db(temp, reference=290):
     """L pad of 50 ohm series and 100 ohm shunt from a 50 ohm source, per side:
     F = 1 + (T / T0) (Rs / Rsrc + (Rs + Rsrc)^2 / (Rp Rsrc)) = 1 + 3 T / T0; the 50 fF load cancels out."""
@@ -156,7 +255,64 @@ def test_isolation_of_a_series_resistor(calibration):
     calibration.lands("s12_db", found["s12_db"], worst(s12, series, 1e8, 1e10))
 
 
-def test_stability_of_a_series_resistor(calibration):
+def test_hand_rollett_agrees_with_the_closed_forms():
+    # at frequencies where every branch is open or shorted
+    def k_at(network, f):
+        return rollett(*s_parameters(*network(f)))
+
+    assert round(k_min(feedback), 3) == 1.632
+    assert k_min(feedback) == pytest.approx(closed_form_k(1 / 500, 1 / 500 + 1 / 100, -1 / 500, 40e-3 - 1 / 500))
+    assert k_min(series) == pytest.approx(K_SERIES)
+    assert k_at(below_one, 1e3) == pytest.approx(closed_form_k(1 / 50, 1 / 500, 1e-3, 50e-3))
+    assert k_at(above_one, 1e13) == pytest.approx(closed_form_k(1 / 200, 1 / 125, -4e-3, 40e-3))
+    for f in (1e3, 1e13):
+        assert k_at(common(cross_coupled_below_one), f) == pytest.approx(closed_form_k(2 / 100, 1 / 200, 2e-3, 40e-3))
+        assert k_at(differential(cross_coupled_below_one), f) == pytest.approx(
+            closed_form_k(2 / 100, 1 / 200 + 2 / 400, -2e-3, 40e-3))
+    assert k_at(common(cross_coupled_above_one), 1e13) == pytest.approx(closed_form_k(1 / 100, 1 / 200, 1e-3, 40e-3))
+    assert k_at(differential(cross_coupled_above_one), 1e13) == pytest.approx(
+        closed_form_k(1 / 100, 1 / 200 + 2 / 400, -1e-3, 40e-3))
+
+
+def test_stability_of_a_non_reciprocal_network_below_one(calibration):
+    found = calibration.measure("sparam", "nonreciprocal_below_one.spice")
+    calibration.lands("k_min", found["k_min"], k_min(below_one))
+
+
+def test_stability_of_a_non_reciprocal_network_above_one(calibration):
+    found = calibration.measure("sparam", "nonreciprocal_above_one.spice")
+    calibration.lands("k_min", found["k_min"], k_min(above_one))
+
+
+def test_stability_of_the_shunt_feedback_network(calibration):
+    found = calibration.measure("sparam", "shunt_feedback.spice")
+    calibration.lands("k_min", found["k_min"], k_min(feedback))
+
+
+@pytest.mark.parametrize("network,halves", CROSS_COUPLED)
+def test_stability_of_the_differential_mode_of_a_cross_coupled_network(calibration, network, halves):
+    found = calibration.measure("sparam", network)
+    calibration.lands("k_min", found["k_min"], k_min(differential(halves)))
+
+
+@pytest.mark.parametrize("network,halves", CROSS_COUPLED)
+def test_common_mode_of_a_cross_coupled_network(calibration, network, halves):
+    found = calibration.measure("cm", network)
+    hand = common(halves)
+    calibration.lands("k_min", found["k_min"], k_min(hand))
+    calibration.lands("k_min_ghz", found["k_min_ghz"], k_min_ghz(hand))
+    calibration.lands("gain_db", found["gain_db"], open_gain_db(hand))
+
+
+def test_hand_minima_lie_on_both_sides_of_one_at_both_ends_and_inside():
+    assert k_min(below_one) < 1 < k_min(above_one)
+    assert k_min_ghz(below_one) == pytest.approx(0.01) and k_min_ghz(above_one) == pytest.approx(50)
+    assert k_min(common(cross_coupled_below_one)) < 1 < k_min(common(cross_coupled_above_one))
+    assert 1 < k_min_ghz(common(cross_coupled_below_one)) < 10
+    assert k_min_ghz(common(cross_coupled_above_one)) == pytest.approx(50)
+
+
+def test_stability_of_a_reciprocal_series_resistor_just_above_one(calibration):
     found = calibration.measure("sparam", "series_resistor.spice")
     calibration.lands("k_min", found["k_min"], K_SERIES)
     calibration.lands("s11_term_db", found["s11_term_db"], worst(s11, series, 1e8, 2e9))
@@ -218,6 +374,59 @@ def test_isolation_at_the_swapped_port_misses(calibration):
     found = calibration.measure("ac", "shunt_feedback.spice", patches=twin)["s12_db"]
     calibration.lands("s12_db", found, worst(s21, feedback, 1e8, 1e10))
     calibration.misses("s12_db", found, worst(s12, feedback, 1e8, 1e10))
+
+
+K_NETWORKS = [pytest.param("nonreciprocal_below_one.spice", below_one, id="below_one"),
+              pytest.param("nonreciprocal_above_one.spice", above_one, id="above_one")]
+
+
+@pytest.mark.parametrize("network,hand", K_NETWORKS)
+def test_k_with_s12_squared_misses(calibration, network, hand):
+    twin = [("2*mag(s12*s21)", "2*mag(s12)^2")]
+    found = calibration.measure("sparam", network, patches=twin)["k_min"]
+    calibration.lands("k_min", found, k_min(hand, rollett_with_s12_squared))
+    calibration.misses("k_min", found, k_min(hand))
+
+
+@pytest.mark.parametrize("network,hand", K_NETWORKS)
+def test_k_with_the_port_2_drive_read_as_s21_misses(calibration, network, hand):
+    twin = [("let s21 = ac1.s21", "let s21 = s12")]
+    found = calibration.measure("sparam", network, patches=twin)["k_min"]
+    calibration.lands("k_min", found, k_min(hand, rollett_with_s12_read_as_s21))
+    calibration.misses("k_min", found, k_min(hand))
+
+
+@pytest.mark.parametrize("network,hand", K_NETWORKS)
+def test_k_with_s12_and_s21_both_swapped_is_unchanged(calibration, network, hand):
+    # Rollett K is symmetric in S12 and S21, so a full swap is no error that K can show.
+    twin = [("let s21 = ac1.s21", "let s21 = s12\nlet s12 = ac1.s21")]
+    found = calibration.measure("sparam", network, patches=twin)["k_min"]
+    calibration.lands("k_min", found, k_min(hand))
+
+
+@pytest.mark.parametrize("network,hand", K_NETWORKS)
+def test_k_maximum_in_place_of_the_minimum_misses(calibration, network, hand):
+    found = calibration.measure("sparam", network, patches=[("vecmin(rollett)", "vecmax(rollett)")])["k_min"]
+    calibration.lands("k_min", found, k_max(hand))
+    calibration.misses("k_min", found, k_min(hand))
+
+
+# Differential drive and read-out where the common mode is meant: the differential two-port
+CM_AS_DIFFERENTIAL = [("En nn VSS IN VSS 1", "En nn VSS IN VSS -1"),
+                      ("(v(bp)+v(bn))/v(src)", "(v(bp)-v(bn))/v(src)"),
+                      ("(v(op)+v(on))/v(src)", "(v(op)-v(on))/v(src)"),
+                      ("(v(op)+v(on))/v(rev)", "(v(op)-v(on))/v(rev)"),
+                      ("(v(bp)+v(bn))/v(rev)", "(v(bp)-v(bn))/v(rev)"),
+                      ("(v(outp)+v(outn))/(v(inp)+v(inn))", "(v(outp)-v(outn))/(v(inp)-v(inn))")]
+
+
+@pytest.mark.parametrize("network,halves", CROSS_COUPLED)
+def test_common_mode_bench_driven_differentially_misses(calibration, network, halves):
+    found = calibration.measure("cm", network, patches=CM_AS_DIFFERENTIAL)
+    calibration.lands("k_min", found["k_min"], k_min(differential(halves)))
+    calibration.misses("k_min", found["k_min"], k_min(common(halves)))
+    calibration.lands("gain_db", found["gain_db"], open_gain_db(differential(halves)))
+    calibration.misses("gain_db", found["gain_db"], open_gain_db(common(halves)))
 
 
 def test_iip3_with_the_tone_taken_twice_as_large_misses(calibration):
@@ -300,7 +509,8 @@ def test_twin_that_finds_nothing_to_change_fails():
 
 # The decks as xschem writes them
 
-DECKS = ["tb_dc", "tb_ac", "tb_noise", "tb_sparam", "tb_ip3"]
+DECKS = ["tb_dc", "tb_ac", "tb_noise", "tb_sparam", "tb_cm", "tb_ip3"]
+SOURCES = {"tb_cm": ".subckt bench_cmport P N IN VSS"}
 
 
 @pytest.mark.parametrize("name", DECKS)
@@ -318,7 +528,8 @@ def test_dut_copy_is_taken_out(name):
     kept = without_dut((BENCHES / f"{name}.spice").read_text())
     assert not re.search(r"(?im)^\.subckt lna\b", kept)
     assert not re.search(r"(?im)sg13_lv_|rppd|rhigh|cap_cmim", kept)
-    assert re.search(r"(?m)^\.subckt bench_balun IN P N VSS$", kept)
+    source = SOURCES.get(name, ".subckt bench_balun IN P N VSS")
+    assert re.search(rf"(?m)^{re.escape(source)}$", kept)
 
 
 def test_cells_that_only_the_dut_calls_are_taken_out():
@@ -336,6 +547,24 @@ def test_cells_that_only_the_dut_calls_are_taken_out():
 def test_deck_without_the_dut_fails():
     with pytest.raises(BenchError, match="instantiates no lna"):
         without_dut("* deck\nxsource s a b 0 bench_balun\n.end\n")
+
+
+def test_common_mode_deck_drives_and_terminates_in_phase():
+    text = (BENCHES / "tb_cm.spice").read_text()
+    assert re.search(r"(?m)^xsource bp bn src GND bench_cmport$", text)
+    assert re.search(r"(?m)^xport op on rev GND bench_cmport$", text)
+    assert re.search(r"(?m)^xload outp outn GND bench_load$", text)
+    assert re.search(r"(?m)^xwiring inp inn outp outn GND bench_wiring$", text)
+    assert re.search(r"(?m)^\.param cwire_in=0 cwire_out=0$", text)
+    part = re.search(r"(?ms)^\.subckt bench_cmport .*?^\.ends", text).group(0)
+    assert re.findall(r"(?m)^E[pn] \S+ VSS IN VSS (\S+)$", part) == ["1", "1"]
+    assert re.findall(r"(?m)^R[pn] \S+ [PN] (\S+)", part) == ["50", "50"]
+
+
+def test_common_mode_bench_on_a_network_without_reverse_transmission_fails():
+    # S12 is zero, so K is undefined and the deck must not print a number for it.
+    with pytest.raises(BenchError, match="out of range for divide"):
+        measure("cm", "rc_amplifier.spice")
 
 
 def test_ip3_window_holds_whole_periods():

@@ -51,8 +51,11 @@ value="
 .param cwire_in=0 cwire_out=0
 
 .control
-* 50 ns to settle, then a window of exactly 100 ns: every tone and product is on a bin
-tran 1p 150n 50n 1p
+* 5 ps step, about five times faster than 1 ps: IIP3 within 0.05 dB of 1 ps at tt and slow_hot,
+* and within 0.13 dB for settling times from 5 to 200 ns.
+* 30 ns to settle: with 1 ps, IIP3 from the window's two halves then agrees within 0.02 dB.
+* Then a window of exactly 100 ns: every tone and product is on a bin.
+tran 5p 130n 30n 5p
 linearize v(src) v(outp) v(outn)
 let last = length(time) - 2
 let t = time[0,last]

@@ -48,6 +48,8 @@ value="
 .param cwire_in=0 cwire_out=0
 
 .control
+* ngspice has no noise analysis with KLU, which signoff/lna.toml selects for the other benches.
+option sparse
 noise v(outp,outn) vin lin 1 1e9 1e9
 setplot noise1
 

@@ -1,0 +1,8 @@
+* A wiring capacitor whose value is no number
+.subckt split_pair DA DB GA GB S VSS
+X0 DA GA__t0 S VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X1 DB GB__t0 S VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+R0 GA GA__t0 20
+R1 GB GB__t0 20
+C0 GA DA ten
+.ends split_pair

@@ -25,8 +25,9 @@ Each command does its own set-up on a fresh machine (`scripts/setup.sh`).
 
 `make` alone builds the views, and `make lock-check` compares `signoff/lna.limits.toml`
 with the locked file. `scripts/copy_lock.sh` copies the locked file in. `make study`
-runs the LNA's schematic corners, crossings and sweeps outside CI and writes
-`doc/reports/schematic_study.txt`.
+runs the LNA on its extracted devices at the five corners, with its CN, RS and mirror
+sweeps, outside CI, and writes `doc/reports/lna_study.txt`. `make devices` builds and
+extracts the LNA's device cells, and `make floorplan` draws the first floorplan.
 
 The project's own layout checks and analyses stand beside signoff, and CI runs each of
 them. The checks are Python modules in `checks/` with the targets `make shield-check`,
