@@ -27,7 +27,7 @@ XSCHEM_TCL := set undo_type memory
 
 all: gds netlists benches
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/gds/lna.gds
 
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 
@@ -40,6 +40,16 @@ build/gds/%.gds: $(GENERATORS)
 	@LOMPRIM_CELL=$* LOMPRIM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
 		> build/log/$*.magic.log 2>&1 || { grep lomprim: build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS for $*"; exit 1; }
+	@echo "gds      $@"
+
+# The LNA, with the EXTBlock and nSD that Magic leaves out of its resistors added by KLayout
+build/gds/lna.gds: $(GENERATORS) scripts/resistor_layers.py
+	@mkdir -p $(@D) build/log
+	@rm -f $@
+	@LOMPRIM_CELL=lna LOMPRIM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+		> build/log/lna.magic.log 2>&1 || { grep lomprim: build/log/lna.magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS for lna"; exit 1; }
+	@$(KLAYOUT_PYTHON) -m scripts.resistor_layers $@ --rppd lna_fp_rf lna_fp_rs --rhigh lna_fp_rb || { rm -f $@; exit 1; }
 	@echo "gds      $@"
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -176,6 +186,13 @@ DEVICE_SPLIT_CELLS := build/study/devices/extracted
 device-split: devices
 	@$(PYTHON) -m analyses.device_split --nmos $(DEVICE_SPLIT_CELLS)/lna_mn.spice --pmos $(DEVICE_SPLIT_CELLS)/lna_mp.spice \
 		--mn-fingers 170 --mp-fingers 120 --runs build/sim/device_split
+
+# Routing capacitance of the LNA's pins on signoff's extracted LNA, less what the device cells hold alone,
+# against the study's wiring allowance. The script exits 1 on a miss and 2 when it cannot run.
+.PHONY: wiring-budget
+wiring-budget: devices build/gds/lna.gds build/netlist/lna.spice
+	@signoff extract signoff/lna.toml lna || exit 2
+	@$(PYTHON) -m checks.wiring_budget --lna build/extracted/lna.spice --cells build/study/devices/extracted
 
 clean:
 	rm -rf build

@@ -38,16 +38,23 @@ PORTS = {
 }
 INSTANCES = {"lna_mn": "XMN", "lna_mp": "XMP", "lna_mr": "XMR", "lna_cn": "XCN"}
 
+# A MOS line that the cell holds as a dummy, whose fingers count towards no size
+DUMMY = "dummy"
+
 # Schematic device groups: cell, model, and the size that counts their fingers
 GROUPS = {
     "MN1": ("lna_mn", "sg13_lv_nmos", "mn_fingers"), "MN2": ("lna_mn", "sg13_lv_nmos", "mn_fingers"),
     "MP1": ("lna_mp", "sg13_lv_pmos", "mp_fingers"), "MP2": ("lna_mp", "sg13_lv_pmos", "mp_fingers"),
     "MRA": ("lna_mr", "sg13_lv_pmos", "mr_fingers"), "MRB": ("lna_mr", "sg13_lv_pmos", "mr_fingers"),
     "CN1": ("lna_cn", "cap_cmim", None), "CN2": ("lna_cn", "cap_cmim", None),
+    "MRDA": ("lna_mr", "sg13_lv_pmos", DUMMY), "MRDB": ("lna_mr", "sg13_lv_pmos", DUMMY),
 }
 
+# The mirror's far dummies, which the schematic draws only where lna_mr keeps them
+OPTIONAL = ("MRDA", "MRDB")
+
 # xschem's LVS netlist names the first finger MMN1[180] and the rest MN1[179], so one prefix letter may lead.
-MOS_NAME = re.compile(r"[MX]?(MN[12]|MP[12]|MR[AB])(?:\[\d+\])?", re.I)
+MOS_NAME = re.compile(r"[MX]?(MN[12]|MP[12]|MR[AB]|MRD[AB])(?:\[\d+\])?", re.I)
 CAP_NAME = re.compile(r"[CX]?(CN[12])(?:\[\d+\])?", re.I)
 
 
@@ -172,12 +179,12 @@ def device_nodes(name, group, words):
     """Nodes of one device line of GROUP, with its fingers; refuses a line of another model or size."""
     cell, model, count = GROUPS[group]
     positional = [word for word in words[1:] if "=" not in word]
-    terminals = 4 if count else 2
+    terminals = 2 if count is None else 4
     if len(positional) != terminals + 1:
         raise DeviceNetlistError(f"{name}: {terminals} nodes and a model expected: {' '.join(words)}")
     if positional[-1].lower() != model:
         raise DeviceNetlistError(f"{name} is a {positional[-1]}, not a {model}")
-    if not count:
+    if count is None or count == DUMMY:
         return tuple(positional[:-1]), 0
     try:
         values = parameters(words[1:])
@@ -248,12 +255,12 @@ def find_devices(text, sizes, path="the schematic"):
         entry["lines"].append(index)
         entry["fingers"] += fingers
 
-    missing = [group for group, entry in found.items() if not entry["lines"]]
+    missing = [group for group, entry in found.items() if not entry["lines"] and group not in OPTIONAL]
     if missing:
         raise DeviceNetlistError(f"no {' or '.join(missing)} line in .subckt lna of {path}")
     for group, (cell, model, count) in GROUPS.items():
         entry = found[group]
-        if count and entry["fingers"] != sizes[count]:
+        if count and count != DUMMY and entry["fingers"] != sizes[count]:
             raise DeviceNetlistError(f"{group} has {entry['fingers']} fingers in {path}, "
                                      f"where {count} = {sizes[count]}")
     return groups, (start, end), found
@@ -311,6 +318,8 @@ def substitute(text, sizes, extracted, path="the schematic"):
     removed = set()
     for group, (cell, model, count) in GROUPS.items():
         lines = found[group]["lines"]
+        if not lines:
+            continue
         removed.update(lines)
         first_line[cell] = min(lines + [first_line.get(cell, lines[0])])
     instance_at = {line: cell for cell, line in first_line.items()}

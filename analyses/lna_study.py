@@ -8,6 +8,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from analyses.device_netlist import SIZES as DEVICE_SIZES
+from analyses.device_netlist import resolve as device_sizes
+from lomprim.spice_netlist import NetlistError
+
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "doc/reports/lna_study.txt"
 WORK = ROOT / "build/study"
@@ -46,9 +50,6 @@ ATTEMPTS = [
 ATTEMPT_CORNERS = "slow_hot,slow_cold,fast_hot"
 PLAN_ALLOWANCE = ["cwire_in=50f", "cwire_out=40f"]
 
-# cap_cmim per um2 and per um of edge, from the kit's typical model
-CMIM_AREA_FF = 1.5
-CMIM_EDGE_FF = 0.04
 
 LINE = re.compile(r"^(\w+) (\w+)((?: [\w.]+=[^\s:,]+)*)( mismatch)?: (.+)$")
 FIGURE = re.compile(r"^(\w+)=([^\s(]+)")
@@ -57,12 +58,6 @@ FIGURE = re.compile(r"^(\w+)=([^\s(]+)")
 class StudyError(Exception):
     pass
 
-
-def cmim_side(femtofarads):
-    """Square cap_cmim side in um for a capacitance, on a 0.05 um step."""
-    root = (16 * CMIM_EDGE_FF ** 2 + 4 * CMIM_AREA_FF * femtofarads) ** 0.5
-    side = (-4 * CMIM_EDGE_FF + root) / (2 * CMIM_AREA_FF)
-    return round(side * 20) / 20
 
 
 def run(command, seconds=3600):
@@ -74,9 +69,16 @@ def variant(name, design):
     """Schematic, LVS netlist and extracted-device netlist of one design; returns both netlists."""
     folder = WORK / "variants" / name
     folder.mkdir(parents=True, exist_ok=True)
-    side = cmim_side(design["cn"])
+    # CN as the unit plates that lomprim_neutcap draws, so that the schematic matches the layout
+    try:
+        plates = device_sizes({**DEVICE_SIZES, **{name: design[name] for name in ("mn_fingers", "mp_fingers",
+                                                                                   "mr_fingers", "cn")}})
+    except NetlistError as error:
+        raise StudyError(f"sizes of {name}: {error}") from None
+    side = f"{plates['cn_w']:g}u"
     sizes = [f"mn_fingers={design['mn_fingers']}", f"mp_fingers={design['mp_fingers']}",
-             f"mr_fingers={design['mr_fingers']}", f"cn_w={side}u", f"cn_l={side}u", f"rs_w={design['rs_w']}"]
+             f"mr_fingers={design['mr_fingers']}", f"cn_units={plates['cn_units']}", f"cn_w={side}",
+             f"cn_l={side}", f"rs_w={design['rs_w']}"]
     sizes += [f"{name}={design[name]}" for name in SCHEMATIC_ONLY if name in design]
     schematic = folder / "lna.sch"
     code, text = run([sys.executable, "scripts/lna_schematic.py", f"out={schematic}", *sizes])

@@ -260,3 +260,53 @@ to stay at 70 fF with its wiring.
 branches 0.980% apart must pass. A garbled or truncated netlist, a missing one, one without
 the cell, a unit that joins INP and OUTP, a missing branch and missing kit models must each
 end in an error.
+
+Wiring budget
+-------------
+
+``checks/wiring_budget.py`` holds the routes of the drawn LNA to the wiring allowance of
+the design study, which added 30 fF to ground on each input and 25 fF on each output and
+no coupling from an input to its own output beyond the device cells. The check reads
+signoff's flat extracted netlist of the LNA and the extracted netlists of lna_mn, lna_mp,
+lna_mr and lna_cn that ``make devices`` writes. Nodes joined by wiring resistors, or named
+after a net, count as one net, and VSS, VDD, IBIAS and the substrate count as ground. For
+each judged net the check adds up the extracted capacitors to ground, or to the own side's
+output, and takes off what the cells hold alone on the ports that reach that net. We judge
+the output on the pin net, on the drain net and on both together, because RS of 30.4 ohm
+leaves them nearly one node while the study put its allowance at the pin. The coupling
+allowance of 2 fF is our own choice. Coupling from an input to its own output adds to the
+Cgd of MN that CN cancels, and we have not simulated its effect.
+
+The check prints a table, the worse net of each pair and a verdict. It exits with 1 when
+a net is over its allowance. It exits with 2 on a missing or garbled netlist, on a missing
+cell netlist, when a pin or drain net is missing or holds no capacitor, when two named
+nets are one, when a capacitor reaches a net that is neither named, the substrate nor tied
+off as floating, and when a routing capacitance is below zero by more than 0.01 fF.
+``make wiring-budget`` runs ``signoff extract signoff/lna.toml lna`` and then the check.
+
+.. list-table:: What the wiring budget judges
+   :header-rows: 1
+   :widths: 22 40 14
+
+   * - Row
+     - Capacitance, less the cells' own
+     - Allowance (fF)
+   * - input, INP and INN
+     - the input net to ground
+     - 30
+   * - output pin, OUTP and OUTN
+     - the pin net after RS to ground
+     - 25
+   * - drain, DP and DN
+     - the drain net to ground
+     - 25
+   * - output side, DP+OUTP and DN+OUTN
+     - drain and pin nets together to ground
+     - 25
+   * - coupling, INP to DP+OUTP and INN to DN+OUTN
+     - an input to its own drain and pin nets
+     - 2
+
+The parasitics of RF, RS, CC and RB are not in the four cells, so the check counts them as
+routing. A route drawn over a cell can move some of that cell's own capacitance from ground
+to the route's net, which reads as less routing than there is.

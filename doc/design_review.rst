@@ -38,8 +38,7 @@ Findings
        may use off lomprim_mos fingers, which follow Cgd over process.
      - A CN sweep from 0.3 to 1.1 times the Cgd sum at slow_hot and fast_cold, for
        bandwidth, S11, isolation and K.
-     - exists on the schematic (``make study``, :doc:`lna`); against the extracted
-       Cgd not yet
+     - exists on the extracted devices (``make study``, :doc:`lna`)
    * - 3
      - The budget was taken at 100 uA with typical passives, while slow_hot runs at
        90 uA with wcs passives. A literal 100 uA sink would judge slow_hot at the
@@ -49,7 +48,8 @@ Findings
        corners with 50 fF on each input and 40 fF on each output.
      - The dc bench at slow_hot, the ac bench at slow_hot with the allowance
        capacitors, and the wiring budget check on the extracted netlist.
-     - dc and ac runs exist (``make study``), the wiring budget check not yet
+     - exists; ``make wiring-budget`` runs in CI on the routed LNA against the study's
+       allowance of 30 fF per input and 25 fF per output
    * - 4
      - At ff, 85 C, 1.2 V and 110 uA the mirror ratio grows from 24 to 26.5 and IDD
        reaches 6.03 mA.
@@ -66,7 +66,7 @@ Findings
        floorplan drawn at the real pitch before routing.
      - The area of each primitive from signoff's lvs check, and the floorplan's
        bounding box before routing.
-     - MOS areas exist (:doc:`primitives`), floorplan not yet
+     - exists; the floorplan is 7811.6 um2 before routing and the routed LNA the same
    * - 6
      - One xschem testbench cannot be both a CACE template and a signoff deck.
      - medium
@@ -82,8 +82,7 @@ Findings
        proven on the first cell that has one.
      - ``signoff run --only lvs`` on the MOS reference instances, and on a cell with
        an rppd.
-     - MOS part exists. The LNA's LVS netlist carries the rppd line with its body,
-       but no laid-out cell with an rppd is checked yet
+     - exists; lvs of the routed LNA matches its rppd and rhigh lines
    * - 8
      - signoff runs a fault on its named row alone, so the stretch K row never prints
        under no_neutralisation.
@@ -92,7 +91,9 @@ Findings
        S-parameter bench there.
      - The CI log holds spec:isolation failing under the fault and a K_min line from
        the patched copy.
-     - not yet
+     - exists; the no_neutralisation fault fails spec:isolation, and
+       ``scripts/no_neutralisation_k.sh``
+       prints K_min from the patched copy in CI
    * - 9
      - Lifting one gate contact of a two-ended finger leaves it driven from the other
        end, and deleting one finger of 200 stays inside LVS's 1%.
@@ -108,8 +109,8 @@ Findings
      - low
      - Tones 10 MHz apart and a window of at most 100 ns after settling.
      - The run time of the ip3 bench per corner, from signoff's logs.
-     - schematic only, about 14 s a corner by wall time (:doc:`lna`); the extracted
-       netlist not yet
+     - exists; about 490 s a corner on the extracted LNA with the five corners together
+       (:doc:`lna`)
 
 Second review and the re-centring plan
 --------------------------------------
@@ -177,7 +178,7 @@ this repository now holds for it.
        step.
      - high
      - A 5 ps step and 30 ns of settling, checked within 0.2 dB of the 1 ps step.
-     - exists; the schematic's times are in :doc:`lna`, the extracted LNA's not yet
+     - exists; the times on the extracted LNA are in :doc:`lna`
 
 Separate devices in place of the interdigitated pairs
 -----------------------------------------------------

@@ -3,8 +3,8 @@ LNA
 
 The LNA is a differential pair of current-reuse common-source stages with resistive
 shunt feedback. It has no inductor and is built from kit devices only. This page covers
-the design, re-centred on its own devices as extracted, and the benches that judge it.
-The whole layout follows in a later stage.
+the design, re-centred on its own devices as extracted, the benches that judge it, and
+the whole layout with its extracted results.
 
 Circuit
 -------
@@ -407,19 +407,19 @@ The RF benches carry the study's allowance, and dc runs at 1.2 V.
      - schematic
      - 5.063
      - 17.11
-     - 2.753
-     - -17.8
+     - 2.751
+     - -17.81
      - 3.138
-     - -15.73
-     - 1.373
-     - 1.212
+     - -15.74
+     - 1.374
+     - 1.211
      - 17.11
    * - tt
      - devices
      - 5.008
      - 16.98
      - 2.398
-     - -20.4
+     - -20.41
      - 3.198
      - -16.89
      - 1.534
@@ -429,12 +429,12 @@ The RF benches carry the study's allowance, and dc runs at 1.2 V.
      - schematic
      - 4.45
      - 16.53
-     - 2.41
+     - 2.409
      - -16.07
      - 3.844
-     - -15.62
-     - 1.389
-     - 1.209
+     - -15.63
+     - 1.39
+     - 1.208
      - 16.53
    * - slow_hot
      - devices
@@ -450,12 +450,12 @@ The RF benches carry the study's allowance, and dc runs at 1.2 V.
    * - fast_cold
      - schematic
      - 5.728
-     - 17.79
-     - 3.124
-     - -16.2
+     - 17.78
+     - 3.122
+     - -16.23
      - 2.387
-     - -15.98
-     - 1.36
+     - -15.99
+     - 1.361
      - 1.217
      - 17.79
    * - fast_cold
@@ -473,16 +473,16 @@ The RF benches carry the study's allowance, and dc runs at 1.2 V.
      - schematic
      - 4.44
      - 17.64
-     - 2.455
-     - -18.01
+     - 2.454
+     - -18.02
      - 2.568
-     - -15.98
+     - -15.99
      - 1.367
      - 1.19
      - 17.64
    * - slow_cold
      - devices
-     - 4.39
+     - 4.391
      - 17.48
      - 2.144
      - -18.77
@@ -495,11 +495,11 @@ The RF benches carry the study's allowance, and dc runs at 1.2 V.
      - schematic
      - 5.734
      - 16.52
-     - 3.106
-     - -17.31
+     - 3.104
+     - -17.33
      - 3.613
-     - -15.52
-     - 1.385
+     - -15.53
+     - 1.387
      - 1.239
      - 16.52
    * - fast_hot
@@ -528,16 +528,16 @@ add gate-drain wiring that CN and the layout's own coupling partly cancel.
      - bw ratio
      - NF difference dB
    * - tt
-     - 0.871
+     - 0.872
      - +0.06
    * - slow_hot
      - 0.875
      - +0.06
    * - fast_cold
      - 0.867
-     - +0.06
+     - +0.05
    * - slow_cold
-     - 0.873
+     - 0.874
      - +0.05
    * - fast_hot
      - 0.870
@@ -701,15 +701,15 @@ groups of 12 lose current, and with it bandwidth and noise figure, at the slow c
      - 5.008
      - 4.41
      - 5.651
-     - 4.39
+     - 4.391
      - 5.669
-     - 5.748
+     - 5.749
    * - 2 x 12
      - 4.652
      - 4.093
      - 5.256
      - 4.081
-     - 5.266
+     - 5.267
      - 5.34
 
 Attempts
@@ -761,7 +761,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - -17.80
    * - CN 35 fF, MN 160
      - study
-     - 5.656
+     - 5.657
      - 2.118
      - 3.953
      - 2.158
@@ -772,7 +772,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - -16.98
    * - CN 35 fF, MN 160
      - plan
-     - 5.656
+     - 5.657
      - 2.028
      - 3.956
      - 2.067
@@ -783,7 +783,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - -17.15
    * - CN 35 fF, MN 160, RF 3.4 um
      - study
-     - 5.656
+     - 5.657
      - 2.056
      - 3.858
      - 2.096
@@ -794,7 +794,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - -17.04
    * - CN 35 fF, MN 160, RF 3.4 um
      - plan
-     - 5.656
+     - 5.657
      - 1.969
      - 3.861
      - 2.008
@@ -805,7 +805,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - -17.23
    * - CN 30 fF, MN 160
      - study
-     - 5.656
+     - 5.657
      - 2.153
      - 3.953
      - 2.194
@@ -816,7 +816,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - -16.67
    * - CN 30 fF, MN 160
      - plan
-     - 5.656
+     - 5.657
      - 2.060
      - 3.955
      - 2.099
@@ -886,7 +886,7 @@ and leaves 5.4% of bandwidth and 0.095 dB of noise figure with the study's.
      - 1.900
      - 3.808
      - 1.922
-     - 2.548
+     - 2.547
      - 2.438
      - 3.595
      - -14.44
@@ -1004,10 +1004,232 @@ row. The kit's DRC deck passed the floorplan with MN of 180 fingers (``run_drc.p
 (NBL.c). The other channels are 2 to 3 um, and their widths are estimates until the
 routes are drawn.
 
+Layout
+------
+
+``layout/lna.tcl`` draws the whole LNA on the floorplan above and routes it, mirror-symmetric
+about the vertical axis. ``make build/gds/lna.gds`` builds it with Magic, and
+``scripts/resistor_layers.py`` then adds the EXTBlock that Magic leaves off rppd and rhigh,
+and the nSD that it leaves off rhigh. signoff signs the LNA off as a cell of
+``signoff/lna.toml`` with RC parasitics, against the LVS netlist of ``xschem/lna.sch``. The
+LVS netlist carries the rppd and rhigh lines with their bodies, and lvs matches them, which
+proves the resistor line form.
+
+.. list-table:: Routes of side 1 (side 2 mirrors them)
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Net
+     - Route
+   * - INP
+     - a Metal4 trunk over the input shield, with the pin where it meets a 2 um Metal4 lane in
+       the pair channel; a via stack down to the top of the MN gate spine; RF's far head, the
+       CC top plates on TopMetal1 and the CN branch on Metal3
+   * - DP
+     - Metal3 from the MN drain spine to the heads of RF and RS and to the MP drain spine, and
+       a Metal2 run up to the CN branch of the other side
+   * - OUTP
+     - a Metal2 stub from the far head of RS, with the pin on it
+   * - PGATE1
+     - the CC bottom plates joined on Metal5 with RB's lower head, and a Metal4 column down to
+       the MP gate spine
+   * - IBIAS
+     - the mirror's gate and drain up to Metal5 columns, a Metal3 lane to the axis and up to
+       both RB heads, with the pin on the axis
+   * - VDD, VSS
+     - the source buses of lna_mp and lna_mn along the axis to their rings and pins
+
+The routed LNA is 70.21 um by 111.26 um, 7811.6 um2 (``lna.area_um2`` of ``signoff run``),
+and holds 539.5 fF of wiring capacitance in all (``lna.wiring_fF``). ``make wiring-budget`` gives the routing
+capacitance of each pin beyond the device cells' own.
+
+.. list-table:: Wiring budget of the routed LNA, from ``make wiring-budget``
+   :header-rows: 1
+   :widths: 24 16 16 16
+
+   * - Net
+     - Routing (fF)
+     - Cells' own (fF)
+     - Allowance (fF)
+   * - INP
+     - 21.2
+     - 30.1
+     - 30
+   * - OUTP
+     - 1.4
+     - 0.0
+     - 25
+   * - DP
+     - 4.8
+     - 47.9
+     - 25
+   * - DP and OUTP
+     - 6.2
+     - 47.9
+     - 25
+   * - INP to DP and OUTP
+     - 1.97
+     - 9.0
+     - 2
+
+INN, OUTN and DN read within 0.13 fF of their pairs. The coupling from each input to its
+own output side holds its allowance by only 0.03 fF.
+
+Extracted results
+-----------------
+
+``signoff run signoff/lna.toml`` simulates every row on the extracted LNA, and every row
+holds at every corner. slow_hot is the tight corner, with 0.019 dB of margin on noise
+figure and 8.3% on bandwidth. The first routing gave 4.22 dB at slow_hot, because the
+input and PMOS gate routes put about 8 ohm and 9 ohm in series with the gates. Wider lanes,
+doubled spines and via arrays brought that to about 3 ohm each, for 6.7 fF more on each
+input. The routed LNA now carries under 0.1 dB more noise figure than the study's extracted
+devices, and its bandwidth is higher, because its routes hold less capacitance than the
+study's allowance.
+
+.. list-table:: Extracted LNA at the five corners, from ``signoff run signoff/lna.toml``
+   :header-rows: 1
+   :widths: 12 9 9 9 9 9 9 9 9 9
+
+   * - Corner
+     - IDD (mA)
+     - Gain (dB)
+     - BW (GHz)
+     - S11 (dB)
+     - NF (dB)
+     - S12 (dB)
+     - K
+     - K cm
+     - IIP3 (dBm)
+   * - tt
+     - 5.093
+     - 17.05
+     - 2.455
+     - -19.12
+     - 3.271
+     - -17.31
+     - 1.604
+     - 1.402
+     - 3.47
+   * - slow_hot
+     - 4.477
+     - 16.43
+     - 2.166
+     - -14.74
+     - 3.981
+     - -17.36
+     - 1.610
+     - 1.390
+     - 1.79
+   * - fast_cold
+     - 5.761
+     - 17.76
+     - 2.759
+     - -21.35
+     - 2.508
+     - -17.38
+     - 1.598
+     - 1.418
+     - 4.75
+   * - slow_cold
+     - 4.467
+     - 17.54
+     - 2.200
+     - -18.07
+     - 2.683
+     - -17.62
+     - 1.583
+     - 1.370
+     - 0.70
+   * - fast_hot
+     - 5.768
+     - 16.48
+     - 2.761
+     - -19.71
+     - 3.757
+     - -17.03
+     - 1.632
+     - 1.443
+     - 3.86
+
+.. list-table:: Extracted LNA against the study's extracted devices with the 30 and 25 fF allowance
+   :header-rows: 1
+   :widths: 14 14 20
+
+   * - Corner
+     - BW ratio
+     - NF difference (dB)
+   * - tt
+     - 1.024
+     - +0.07
+   * - slow_hot
+     - 1.027
+     - +0.08
+   * - fast_cold
+     - 1.019
+     - +0.07
+   * - slow_cold
+     - 1.026
+     - +0.07
+   * - fast_hot
+     - 1.022
+     - +0.08
+
+Over 20 mismatch samples the supply current spans 5.049 to 5.182 mA at tt (standard
+deviation 0.045 mA) and 5.707 to 5.862 mA at fast_hot (0.051 mA), and isolation spans
+-17.39 to -17.31 dB at tt.
+
+In an earlier run of the same benches on the first routing, the dc bench took 2 to 7 s a
+corner or sample, cm 8 to 12 s, ac 15 to 25 s and ip3 about 490 s, each by its run
+folder's times with the five corners running together on eight cores. The spec check of
+the run above took 320 s in all.
+
+The three crossings that are not corners ran once on the extracted LNA
+(``signoff sim signoff/study.toml dc ac noise sparam cm --corner
+fast_hot_low,slow_fast_passives,fast_slow_passives``). Noise figure misses at two of
+them.
+
+.. list-table:: Crossings on the extracted LNA
+   :header-rows: 1
+   :widths: 30 9 9 9 9 9 9
+
+   * - Crossing
+     - IDD (mA)
+     - Gain (dB)
+     - BW (GHz)
+     - S11 (dB)
+     - NF (dB)
+     - S12 (dB)
+   * - ff, 85 C, 1.14 V, 90 uA, bcs passives
+     - 4.830
+     - 15.81
+     - 2.587
+     - -18.10
+     - 4.062
+     - -16.63
+   * - ss, 85 C, 1.14 V, 110 uA, bcs passives
+     - 5.357
+     - 16.10
+     - 2.583
+     - -19.11
+     - 4.006
+     - -16.88
+   * - ff, -40 C, 1.26 V, 90 uA, wcs passives
+     - 4.836
+     - 18.07
+     - 2.333
+     - -19.45
+     - 2.487
+     - -17.77
+
+IDD is at 1.2 V. K stays above 1.56 and common-mode K above 1.35 at all three. IIP3 ran
+at the crossings only on the first routing, where it stayed above 1.7 dBm, and was not run
+again.
+
 Open items
 ----------
 
-The LNA is not laid out, so every row is judged on the schematic in CI, and the study's
-extracted devices are run outside CI. The crossings other than slow_cold and fast_hot
-(ff at 85 C with 1.14 V and 90 uA, and slow transistors with fast passives and the
-reverse) run on the extracted LNA in the layout stage.
+Noise figure holds at slow_hot by only 0.019 dB, and misses at the crossings ff, 85 C,
+1.14 V, 90 uA (4.06 dB) and ss, 85 C, 1.14 V, 110 uA (4.01 dB) with bcs passives. The
+crossings stand in ``signoff/pending``, and no attempt at mending them is recorded yet.
+The CACE datasheet is not built.

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] lna_devices.tcl]
 # Cells kept out of the reference table, and so out of signoff's cell list: name {generator build-command}
 set floorplan_cells {
     lna_floorplan {lna_floorplan.tcl lomprim::floorplan::build}
+    lna {lna.tcl lomprim::lna::build}
 }
 set floorplan_folder [file dirname [info script]]
 

@@ -7,8 +7,8 @@ from pathlib import Path
 DEFAULT_OUT = Path(__file__).resolve().parent.parent / "xschem/lna.sch"
 SIZES = dict(mn_fingers="170", mp_fingers="120", mr_fingers="11",
              rf_w="2e-6", rf_l="3.15e-6", rf_b="0", rs_w="7e-6", rs_l="0.55e-6", rb_w="1e-6", rb_l="14e-6",
-             cc_w="25u", cc_l="25u", cn_w="4.4u", cn_l="4.4u")
-FINGERS = ("mn_fingers", "mp_fingers", "mr_fingers")
+             cc_w="25u", cc_l="25u", cn_units="4", cn_w="2.18u", cn_l="2.18u")
+FINGERS = ("mn_fingers", "mp_fingers", "mr_fingers", "cn_units")
 
 # Diffusion of one finger between shared columns, as signoff extract gives it for lomprim_mos
 DIFFUSION = "ad=0.19p pd=1.38u as=0.19p ps=1.38u"
@@ -22,6 +22,7 @@ NOTES = (
     ("xschem 3.4.7 leaves the kit's expr_eng() resistor value unevaluated, so RF and RB carry the same formula "
      "in expr().", -900, 360),
     ("Each CC is two 25 um plates, since the kit's Magic cap_cmim generator stops at 30 um a side.", -900, 400),
+    ("Each CN is the unit plates that lomprim_neutcap draws for its branch.", -900, 480),
     ("Shared mirror: IBIAS sinks the reference current out of a diode of two series MR groups.", -160, -320),
     ("One instance per finger with shared diffusion, as extraction gives them, so that mismatch is drawn per "
      "finger.", -900, 440),
@@ -69,7 +70,8 @@ class Schematic:
         self.stub(x, y - 30, x, y - 60, plus)
         self.stub(x, y + 30, x, y + 60, minus)
 
-    def capacitor(self, name, x, y, width, length, plus, minus):
+    def capacitor(self, name, x, y, width, length, plus, minus, units=1):
+        name = f"{name}[{units}:1]" if units > 1 else name
         self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={width} "
                           f"l={length} m=1 spiceprefix=X}}")
         self.stub(x, y - 30, x, y - 60, plus)
@@ -99,11 +101,17 @@ def lna(sizes):
         schematic.capacitor(f"CC{side}A", x - 160, 220, sizes["cc_w"], sizes["cc_l"], inp, gate)
         schematic.capacitor(f"CC{side}B", x - 60, 220, sizes["cc_w"], sizes["cc_l"], inp, gate)
         schematic.resistor("rhigh", f"RB{side}", x + 40, 220, sizes["rb_w"], sizes["rb_l"], "0", gate, "IBIAS")
-        schematic.capacitor(f"CN{side}", x + 140, 220, sizes["cn_w"], sizes["cn_l"], inp, other_drain)
+        schematic.capacitor(f"CN{side}", x + 140, 220, sizes["cn_w"], sizes["cn_l"], inp, other_drain,
+                            int(sizes["cn_units"]))
 
     # Mirror diode of two series groups, and pins
     schematic.mos("pmos", "MRA", -100, -160, sizes["mr_fingers"], "MRMID", "IBIAS", "VDD", "VDD")
     schematic.mos("pmos", "MRB", 100, -160, sizes["mr_fingers"], "IBIAS", "IBIAS", "MRMID", "VDD")
+
+    # An odd mirror group ends on a drain column, so the layout keeps its far dummy, shorted on its net.
+    if int(sizes["mr_fingers"]) % 2:
+        schematic.mos("pmos", "MRDA", -100, -440, 1, "MRMID", "VDD", "MRMID", "VDD")
+        schematic.mos("pmos", "MRDB", 100, -440, 1, "IBIAS", "MRMID", "IBIAS", "VDD")
     pins = (("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "IBIAS"),
             ("iopin", "VDD"), ("iopin", "VSS"))
     for index, (symbol, lab) in enumerate(pins):

@@ -227,3 +227,21 @@ def test_pair_is_drawn_mirror_symmetric_with_drains_outward(tmp_path, cell):
     assert labels["DA"].x < 0 < labels["DB"].x
     spine_x = [shape.bbox().center().x for shape in top.shapes(layout.layer(30, 0)).each()]
     assert labels["DB"].x == max(spine_x)
+
+
+def test_mirror_dummies_go_into_the_mirror_cell(tmp_path):
+    # An odd mirror group leaves two shorted dummies in the schematic, which lna_mr holds.
+    original = (CASES / "device_netlist_lna.spice").read_text()
+    dummies = ("MMRDA[1] MRMID VDD MRMID VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1\n"
+               "MMRDB[1] IBIAS MRMID IBIAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1\n")
+    text = original.replace("MMRB ", dummies + "MMRB ", 1)
+    body = lna_body(substitute(text, SIZES, extracted(), tmp_path / "lna.spice"))
+    assert not [line for line in body if "MRD" in line]
+    assert body == lna_body(run())
+
+
+def test_mirror_dummy_of_another_model_fails(tmp_path):
+    original = (CASES / "device_netlist_lna.spice").read_text()
+    text = original.replace("MMRB ", "MMRDA[1] MRMID VDD MRMID VDD sg13_lv_nmos w=1u l=0.13u ng=1 m=1\nMMRB ", 1)
+    with pytest.raises(DeviceNetlistError, match="MMRDA"):
+        substitute(text, SIZES, extracted(), tmp_path / "lna.spice")

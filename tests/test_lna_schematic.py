@@ -27,7 +27,7 @@ def test_a_size_reaches_both_sides(tmp_path):
     done = run(f"out={out}", "cn_w=3.35u")
     assert done.returncode == 0, done.stderr
     assert out.read_text().count("name=CN") == 2
-    assert out.read_text().count("w=3.35u l=4.4u") == 2
+    assert out.read_text().count("w=3.35u l=2.18u") == 2
 
 
 def test_fingers_reach_both_sides(tmp_path):

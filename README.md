@@ -31,8 +31,10 @@ extracts the LNA's device cells, and `make floorplan` draws the first floorplan.
 
 The project's own layout checks and analyses stand beside signoff, and CI runs each of
 them. The checks are Python modules in `checks/` with the targets `make shield-check`,
-`make slotcap-check`, `make branch-match`, `make ring-check`, `make gate-contacts` and
-`make pair-pattern`, described in `doc/checks.rst`. The analyses are Python modules in
+`make slotcap-check`, `make branch-match`, `make ring-check`, `make gate-contacts`,
+`make pair-pattern` and `make wiring-budget`, described in `doc/checks.rst`. CI also runs
+`scripts/no_neutralisation_k.sh`, which prints the LNA's K_min without its neutralisation
+pair beside the clean figure. The analyses are Python modules in
 `analyses/` with the targets `make gate-analysis` and `make slotcap-analysis`, described in
 `doc/analyses.rst`. Each runs from the repository root as `python3 -m checks.NAME` or
 `python3 -m analyses.NAME`. The primitives themselves are described in
