@@ -34,21 +34,21 @@ netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 benches: $(BENCHES:%=build/benches/%.spice)
 
 # Magic exits 0 after a Tcl parse error, so an old GDS must not survive a failed build.
-build/gds/%.gds: $(GENERATORS)
+define magic_gds
 	@mkdir -p $(@D) build/log
 	@rm -f $@
-	@LOMPRIM_CELL=$* LOMPRIM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
-		> build/log/$*.magic.log 2>&1 || { grep lomprim: build/log/$*.magic.log; exit 1; }
-	@test -s $@ || { echo "no GDS for $*"; exit 1; }
+	@LOMPRIM_CELL=$(1) LOMPRIM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+		> build/log/$(1).magic.log 2>&1 || { grep lomprim: build/log/$(1).magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS for $(1)"; exit 1; }
+endef
+
+build/gds/%.gds: $(GENERATORS)
+	$(call magic_gds,$*)
 	@echo "gds      $@"
 
 # The LNA, with the EXTBlock and nSD that Magic leaves out of its resistors added by KLayout
 build/gds/lna.gds: $(GENERATORS) scripts/resistor_layers.py
-	@mkdir -p $(@D) build/log
-	@rm -f $@
-	@LOMPRIM_CELL=lna LOMPRIM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
-		> build/log/lna.magic.log 2>&1 || { grep lomprim: build/log/lna.magic.log; exit 1; }
-	@test -s $@ || { echo "no GDS for lna"; exit 1; }
+	$(call magic_gds,lna)
 	@$(KLAYOUT_PYTHON) -m scripts.resistor_layers $@ --rppd lna_fp_rf lna_fp_rs --rhigh lna_fp_rb || { rm -f $@; exit 1; }
 	@echo "gds      $@"
 
@@ -141,11 +141,12 @@ gate-analysis: $(GATE_CELLS:%=build/gds/%.gds) $(GATE_CELLS:%=build/netlist/%.sp
 	@$(PYTHON) -m analyses.gate_analysis --params $(GATE_RUN)/params.json --runs $(GATE_RUN) --measure-only \
 		--two-ended build/extracted/lomprim_nmos200.spice
 
-# Guard rings closed in tap, contacts and Metal1 around every gate, which drc and lvs don't require
-RING_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200 lomprim_diffpair
+# The MOS primitives and the pair, for the guard ring and gate contact checks
+MOS_CHECK_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200 lomprim_diffpair
 
+# Guard rings closed in tap, contacts and Metal1 around every gate, which drc and lvs don't require
 .PHONY: ring-check
-ring-check: $(RING_CELLS:%=build/gds/%.gds)
+ring-check: $(MOS_CHECK_CELLS:%=build/gds/%.gds)
 	@$(KLAYOUT_PYTHON) -m checks.ring_check $^
 
 # Finger order and centroids of the differential pair against its resolved parameters;
@@ -154,17 +155,15 @@ ring-check: $(RING_CELLS:%=build/gds/%.gds)
 pair-pattern: build/gds/lomprim_diffpair.gds build/gds/lomprim_diffpair.params.json
 	@$(KLAYOUT_PYTHON) -m checks.pair_pattern $^
 
-# Poly contacts at every drawn gate end of the MOS primitives, against their resolved parameters
-GATE_CONTACT_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmos4 lomprim_nmos200 lomprim_diffpair
-
 build/gds/%.params.json: $(GENERATORS) checks/reference_params.tcl
 	@mkdir -p $(@D)
 	@tclsh checks/reference_params.tcl $* $@
 	@echo "params   $@"
 
+# Poly contacts at every drawn gate end of the MOS primitives, against their resolved parameters
 .PHONY: gate-contacts
-gate-contacts: $(GATE_CONTACT_CELLS:%=build/gds/%.gds) $(GATE_CONTACT_CELLS:%=build/gds/%.params.json)
-	@$(KLAYOUT_PYTHON) -m checks.gate_contacts $(foreach cell,$(GATE_CONTACT_CELLS),build/gds/$(cell).gds build/gds/$(cell).params.json)
+gate-contacts: $(MOS_CHECK_CELLS:%=build/gds/%.gds) $(MOS_CHECK_CELLS:%=build/gds/%.params.json)
+	@$(KLAYOUT_PYTHON) -m checks.gate_contacts $(foreach cell,$(MOS_CHECK_CELLS),build/gds/$(cell).gds build/gds/$(cell).params.json)
 
 # The LNA's blocks placed at their drawn sizes before routing, with each block's box and the outline.
 # signoff judges core_area on the routed LNA.

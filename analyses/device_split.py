@@ -8,15 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from analyses.gate_analysis import read_columns
+from analyses.gate_analysis import FREQUENCY, VDS, VGS, read_columns
 from lomprim.ngspice import kit_folder, run_ngspice
 from lomprim.spice_netlist import NetlistError, Nets, logical_lines, parameters, read_subckt, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
-FREQUENCY = 1e9
-VGS = 0.56
-VDS = 0.56
 VSG = 0.6
 VSD = 0.6
 WORKERS = 3

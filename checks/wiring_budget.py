@@ -82,12 +82,7 @@ def capacitors(path, cell, ports, named=(), required=()):
             nets.join(node, upper[head])
 
     # Two named nets joined would merge their capacitance; a device resistor written as a wire would do that.
-    name_of = {}
-    for name in names:
-        root = nets.find(name)
-        if root in name_of:
-            raise BudgetError(f"{path}: {name_of[root]} and {name} are one net in .subckt {cell}")
-        name_of[root] = name
+    name_of = nets.port_namer(names, f"{cell} of {path}", BudgetError)
     substrate = {nets.find(node) for node in SUBSTRATE_NODES if node in nodes}
     floating = {nets.find(node) for node in floating}
 
@@ -95,7 +90,7 @@ def capacitors(path, cell, ports, named=(), required=()):
     labelled = []
     for name, *ends, value in parts:
         roots = [nets.find(node) for node in ends]
-        labels = [name_of.get(root) or (SUBSTRATE if root in substrate else None) for root in roots]
+        labels = [name_of(node) or (SUBSTRATE if root in substrate else None) for node, root in zip(ends, roots)]
         for index in (0, 1):
             unknown = labels[index] is None and roots[index] not in floating
             if unknown and labels[1 - index] not in (None, SUBSTRATE):

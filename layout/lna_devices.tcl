@@ -133,27 +133,12 @@ proc lomprim::lna_devices::mirror_device {device} {
         lassign $port layer px0 py0 px1 py1
         dict set ports $name [list $layer [expr {-$px1}] $py0 [expr {-$px0}] $py1]
     }
-    dict create bbox [list [expr {-$x1}] $y0 [expr {-$x0}] $y1] ports $ports
-}
-
-# Row buses of NET in a device, as {y0 y1}, from the Metal3 spine that joins them
-proc lomprim::lna_devices::bus_rows {device net w} {
-    set height [expr {$lomprim::mos::region - 2 * $lomprim::mos::bus_gap}]
-    set pitch [expr {2 * ($w + $lomprim::mos::region)}]
-    lassign [dict get $device ports $net] layer x0 y0 x1 y1
-    set rows {}
-    for {set by0 $y0} {$by0 + $height < $y1 + 1e-6} {set by0 [expr {$by0 + $pitch}]} {
-        lappend rows [list $by0 [expr {$by0 + $height}]]
-    }
-    if {abs([lindex $rows end 1] - $y1) > 1e-6} {
-        lomprim::fail "the $net spine ($y0 to $y1) does not end on a row bus"
-    }
-    return $rows
+    dict create bbox [list [expr {-$x1}] $y0 [expr {-$x0}] $y1] ports $ports buses [dict get $device buses]
 }
 
 # Metal3 over each source bus of a device, from its source spine to short of its drain spine,
 # with Via2 along it
-proc lomprim::lna_devices::source_straps {device w} {
+proc lomprim::lna_devices::source_straps {device} {
     variable strap_gap
     variable via_inset
     lassign [dict get $device ports S] layer sx0 - sx1 -
@@ -165,7 +150,7 @@ proc lomprim::lna_devices::source_straps {device w} {
         set x0 [expr {$dx1 + $strap_gap}]
         set x1 $sx1
     }
-    foreach row [bus_rows $device S $w] {
+    foreach row [dict get $device buses S] {
         lassign $row y0 y1
         lomprim::rect v2 [expr {$x0 + $via_inset}] [expr {$y0 + $via_inset}] \
             [expr {$x1 - $via_inset}] [expr {$y1 - $via_inset}]
@@ -192,7 +177,7 @@ proc lomprim::lna_devices::mirrored_pair {params} {
 
     # Source buses strapped on Metal3 along their length
     foreach device [list $left $right] {
-        source_straps $device [dict get $params w]
+        source_straps $device
     }
 
     # Port at the supply end of the axis

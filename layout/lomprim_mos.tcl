@@ -293,6 +293,7 @@ proc lomprim::mos::draw {args} {
 
     # Buses between rows, source below even rows, and the two M3 spines
     set ports {}
+    set buses {}
     foreach net {S D} {
         set spine_x0 [expr {$net eq "S" ? $bus_x0 : $bus_x1 - $spine}]
         set spine_x1 [expr {$spine_x0 + $spine}]
@@ -305,6 +306,7 @@ proc lomprim::mos::draw {args} {
             lomprim::rect metal2 $bus_x0 $by0 $bus_x1 $by1
             lomprim::rect v2 [expr {$spine_x0 + 0.2}] [expr {$by0 + 0.045}] \
                 [expr {$spine_x0 + 0.4}] [expr {$by1 - 0.045}]
+            dict lappend buses $net [list $by0 $by1]
             if {$low eq ""} { set low $by0 }
             set high $by1
         }
@@ -325,5 +327,5 @@ proc lomprim::mos::draw {args} {
 
     set x1 [expr {max($diff_x1, $bus_x1) + ($type eq "p" ? $well_over_pdiff : 0)}]
     set x0 [expr {min($gate_spine_x0, $diff_x0 - ($type eq "p" ? $well_over_pdiff : 0))}]
-    return [dict create bbox [list $x0 $y $x1 $top] ports $ports]
+    return [dict create bbox [list $x0 $y $x1 $top] ports $ports buses $buses]
 }

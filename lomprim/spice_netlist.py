@@ -90,7 +90,7 @@ class Nets:
         for port in ports:
             root = self.find(port)
             if root in port_of:
-                raise error(f"ports {port_of[root]} and {port} of {cell} are one net")
+                raise error(f"{port_of[root]} and {port} are one net in .subckt {cell}")
             port_of[root] = port
         return lambda node: port_of.get(self.find(node), "")
 
