@@ -9,6 +9,7 @@ CELLS += lomprim_diffpair
 SCHEMATICS := $(CELLS) lna
 BENCHES := tb_dc tb_ac tb_noise tb_sparam tb_cm tb_ip3
 BENCHES += tb_diffpair
+BENCHES += tb_noise_parts
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -192,6 +193,36 @@ device-split: devices
 wiring-budget: devices build/gds/lna.gds build/netlist/lna.spice
 	@signoff extract signoff/lna.toml lna || exit 2
 	@$(PYTHON) -m checks.wiring_budget --lna build/extracted/lna.spice --cells build/study/devices/extracted
+
+# Output noise of the extracted LNA at 1 GHz by device group, from ngspice's noise generators one by one,
+# at the corners of the highest noise figure. The script exits 1 on a miss and 2 when it cannot run.
+NOISE_RUN := build/sim/noise_breakdown
+
+.PHONY: noise-breakdown
+noise-breakdown: build/gds/lna.gds build/netlist/lna.spice build/benches/tb_noise_parts.spice
+	@signoff extract signoff/lna.toml lna || exit 2
+	@rm -rf $(NOISE_RUN)
+	@signoff sim signoff/study.toml noise_parts --schematic --corner slow_hot,slow_hot_fast_passives \
+		-D dut_netlist=build/extracted/lna.spice --out $(NOISE_RUN) -j 2 || exit 2
+	@$(PYTHON) -m analyses.noise_breakdown --netlist build/extracted/lna.spice --runs $(NOISE_RUN)/spec/noise_parts \
+		--corners slow_hot slow_hot_fast_passives --report doc/reports/noise_breakdown.txt
+
+# Attempts at the noise margin as edits of the extracted LNA, at every corner, outside CI
+.PHONY: noise-margin
+noise-margin: build/gds/lna.gds build/netlist/lna.spice benches
+	@signoff extract signoff/lna.toml lna || exit 2
+	@$(PYTHON) -m analyses.noise_margin --netlist build/extracted/lna.spice
+
+# Every RF bench of the extracted LNA at the crossings that are not corners, once, outside CI
+.PHONY: crossings
+crossings: build/gds/lna.gds build/netlist/lna.spice benches
+	@signoff extract signoff/lna.toml lna || exit 2
+	@$(PYTHON) -m analyses.crossings --netlist build/extracted/lna.spice
+
+# The extracted LNA's figures at every corner from the last signoff run, for doc/lna.rst
+.PHONY: signoff-table
+signoff-table:
+	@$(PYTHON) -m analyses.signoff_table --commit "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

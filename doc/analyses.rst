@@ -12,10 +12,16 @@ An analysis exits with 0 when every judged figure is within its limit or is a li
 miss, with 1 on any other miss, and with 2 when it cannot run, for example on a missing
 or garbled netlist, a missing kit file or an ngspice error. GNU make turns either failure
 into its own exit 2, and its message ``Error 1`` or ``Error 2`` keeps the analysis's
-code. CI runs ``make gate-analysis`` and ``make slotcap-analysis``.
+code. CI runs ``make gate-analysis``, ``make slotcap-analysis`` and ``make noise-breakdown``.
+The noise breakdown compares no figure with a hand value. It splits the noise of the
+extracted LNA by device group and checks its sums against ngspice's own totals.
 ``analyses/lna_study.py`` (``make study``) runs the LNA on its extracted devices, and
 ``analyses/device_split.py`` (``make device-split``) splits their gate capacitances. Both
-are described in ``doc/lna.rst``.
+are described in ``doc/lna.rst``. So are the three generators of the reports that
+``doc/lna.rst`` includes: ``analyses/noise_margin.py`` (``make noise-margin``),
+``analyses/crossings.py`` (``make crossings``) and ``analyses/signoff_table.py``
+(``make signoff-table``). Their netlist edits, corner lists and table reading are tested
+in ``tests/test_noise_margin.py`` and ``tests/test_signoff_table.py``.
 
 Gate analysis
 -------------
@@ -493,3 +499,121 @@ The series R of the slotted capacitor as Magic extracts it is the one listed mis
 analysis prints it with its figures on every run. Its small negative value comes from the
 1 mohm resistor that ties the substrate node to ground. The row stands in
 ``signoff/pending`` as ``lomprim:check:slotcap_analysis``.
+
+Noise breakdown
+---------------
+
+``analyses/noise_breakdown.py`` splits the output noise of the extracted LNA at 1 GHz into
+the parts of its device groups. It runs at slow_hot and slow_hot_fast_passives, the two
+corners of the highest noise figure. ``make noise-breakdown`` runs
+``signoff extract signoff/lna.toml lna``, then the bench noise_parts of
+``signoff/study.toml`` with ``signoff sim`` at both corners on
+``build/extracted/lna.spice``, and then the analysis, which writes
+``doc/reports/noise_breakdown.txt``. Unlike the other analyses it writes no deck of its
+own. It reads the runs that signoff leaves in ``build/sim/noise_breakdown/``, one ngspice
+thread each.
+
+Measurement
+~~~~~~~~~~~
+
+The bench ``xschem/tb_noise_parts.sch`` is ``xschem/tb_noise.sch`` with two changes to its
+control code. Its noise analysis ``noise v(outp,outn) vin lin 1 1e9 1e9 1`` asks for a
+summary at every point, which makes ngspice keep the output noise of each generator as a
+vector, and after printing ``nf_db`` it writes every vector to the ASCII raw file
+``noise_parts.raw``. Each run folder also holds ``run.log`` and ``cells.spice``, the
+netlist that signoff simulated, with the ties that signoff adds on floating nets.
+
+Each noisy device has a total, for example ``onoise_n.xdut.x141.nr1`` or
+``onoise_r.xdut.rw12``, and components with the same name followed by ``_`` and the
+generator, such as ``_thermal``, ``_flicker`` or ``_idid``. A name that begins with another
+variable's name and ``_`` is a component. Every other ``onoise_`` name except
+``onoise_spectrum`` is a device total. The first element after ``xdut.`` names the instance
+in ``.subckt lna`` of ``cells.spice``, and that instance's line sets the group. A net is
+named by the part of the node before ``__``, so ``dp__a_n4605_1460t2`` lies on dp.
+
+.. list-table:: Device groups
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Group
+     - Elements of ``.subckt lna``
+   * - MN
+     - every ``sg13_lv_nmos``, the dummies included
+   * - MP
+     - every ``sg13_lv_pmos`` without a terminal on IBIAS or mrmid, the dummies included
+   * - mirror
+     - every ``sg13_lv_pmos`` with a terminal on IBIAS or mrmid
+   * - RF
+     - ``rppd`` between an input net (INP, INN) and a drain net (dp, dn)
+   * - RS
+     - ``rppd`` with a terminal on OUTP or OUTN
+   * - RB
+     - ``rhigh``
+   * - CC
+     - ``cap_cmim`` with a terminal on pgate1 or pgate2, noisy through the series resistor
+       of the kit's model
+   * - CN
+     - ``cap_cmim`` between an input net and a drain net
+   * - wiring resistance
+     - the extracted ``Rw`` resistors
+   * - signoff's float ties
+     - the ``Rfloat`` resistors of 1e15 ohm that signoff ties floating nets with
+
+The bench's source resistors are noiseless (``noisy=0``), so the source has no vector of its
+own. Its output noise density squared is 4 k T0 R (onoise/inoise)^2 with T0 = 290 K and
+R = 100 ohm, since ``inoise_spectrum`` is the output noise over the gain from Vin. The total
+is onoise_spectrum squared plus the source's part. A group's share is the sum of its
+devices' squares over that total, and the source's share is 1/F.
+
+Limits
+~~~~~~
+
+The squares of all device totals must sum to ``onoise_spectrum`` squared within 1%, and the
+breakdown's own noise figure, 10 log10(total/source), must lie within 0.01 dB of the
+``nf_db`` that the bench prints in ``run.log``. A miss of either ends in exit code 1. The
+analysis cannot run, and ends in exit code 2, on a missing or garbled raw file, run log or
+netlist, on an ngspice error in the log, on a device total that is listed twice or has no
+components, on a noisy element of the netlist without a contribution, on a contribution
+outside xdut or of no element, on an element that fits no group, and when ``cells.spice``
+holds another ``.subckt lna`` than the netlist given.
+
+Results
+~~~~~~~
+
+.. literalinclude:: reports/noise_breakdown.txt
+   :caption: ``doc/reports/noise_breakdown.txt``, from ``make noise-breakdown``
+
+At both corners the source makes about two fifths of the output noise. Of the LNA's own
+noise, the PMOS transconductors MP and the input devices MN make the largest parts, followed
+by the feedback resistors RF. The extracted wiring resistors together add about a third of
+RF's share, and RS about half of that again. The mirror, CC, CN and signoff's float ties
+add less than 0.01% each, so they cost no noise figure that the report resolves. From
+slow_hot to slow_hot_fast_passives, RF's share rises with the bcs sheet resistance while
+those of MN and MP fall. ``doc/lna.rst`` uses these shares to choose RF.
+
+Tests
+~~~~~
+
+``tests/test_noise_breakdown.py`` holds the analysis to a hand-written run in
+``tests/cases/``, a small ``.subckt lna`` with one or two devices of each group, its raw
+file and its log. The shares must equal the hand values, 40% for the source and the groups'
+squares over 6.25/0.6 for the rest. A device total raised or lowered so that the squares
+sum to 1.0101 or 0.9899 times onoise squared must miss, and to 1.0099 or 0.9901 times must
+pass. The same holds for a bench nf_db 0.0101 dB above or below the breakdown's, against
+0.0099 dB. With two corners, a miss at either is named in the verdict. A device total left
+out, a total without components, a value that is no number or not finite, a total listed
+twice, a contribution outside xdut or of no element, a missing ``onoise_spectrum``, a zero
+``inoise_spectrum`` and a point at another frequency must each end in exit code 2. So must
+an element that fits no group (an ``rppd`` from an input to VSS, a ``cap_cmim`` from OUTP to
+VSS, an ``sg13_hv_nmos``, an ``rsil`` and a resistor named neither ``Rw`` nor ``Rfloat``),
+a missing or garbled raw file, log or netlist, and a netlist other than ``cells.spice``.
+
+Two tests run ngspice on resistor networks. ``tests/cases/noise_breakdown_hand.spice``
+drives two dividers, 200 and 100 ohm on one side and 300 and 400 ohm on the other, from a
+noiseless 100 ohm differential source at 27 C. Each resistor's contribution must lie within
+1% of 4 k T R times the square of its divider's transfer, and the source's share and the
+noise figure within 1% and 0.01 dB of the hand values. The second test runs the bench's own
+deck ``build/benches/tb_noise_parts.spice`` on the same network, and the breakdown's noise
+figure must lie within 0.01 dB of the ``nf_db`` that the deck prints. With the source's part
+doubled or halved, with onoise and inoise swapped in it, or with the output noise doubled,
+the noise figure moves by more than 0.01 dB, so the comparison catches each of these.

@@ -92,7 +92,7 @@ Findings
      - The CI log holds spec:isolation failing under the fault and a K_min line from
        the patched copy.
      - exists; the no_neutralisation fault fails spec:isolation, and
-       ``scripts/no_neutralisation_k.sh``
+       ``scripts/no_neutralisation.sh``
        prints K_min from the patched copy in CI
    * - 9
      - Lifting one gate contact of a two-ended finger leaves it driven from the other
@@ -249,3 +249,57 @@ cases below by simulation and by hand.
      - low
      - S stays its own port of the device cells, and the LNA joins it to the rail.
      - done for the cells; the plan's text is not ours to change
+
+Noise margin
+------------
+
+The plan's review for the noise margin found finding 30. One reviewer then read the change
+that answers it, RF narrowed at its length, given only the requirements and the change, and
+ran each case on the extracted LNA with ``signoff sim``. The change read was RF of 1.74 um.
+The drawn RF is 1.82 um wide, chosen afterwards for IIP3 at slow_cold, so findings 32 to 34
+were checked again on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 30
+     - The noise figure is 4.006 dB at ss, 85 C, 1.14 V with bcs passives and 110 uA, a
+       crossing that no row held, so the block looked signed off at a case it misses.
+       More current is not available there.
+     - high
+     - The crossing is the corner slow_hot_fast_passives of ``signoff/lna.toml``, and RF
+       is chosen from the attempts of ``make noise-margin``.
+     - done; ``signoff run signoff/lna.toml`` holds the noise figure at six corners
+       (``doc/reports/lna_signoff.txt``), and the attempts are in
+       ``doc/reports/noise_margin.txt``
+   * - 32
+     - ``tests/faults/no_neutralisation.patch`` carries RF2's width as context in
+       ``xschem/lna.sch``, so it no longer applied and the fault could not be built.
+     - high
+     - The patch is made again from the changed tree.
+     - done; signoff's faults check catches no_neutralisation on the drawn LNA
+   * - 33
+     - Dropping CN's unit capacitors from the extracted netlist leaves isolation at
+       -15.17 dB at slow_hot, a pass, with RF at 2, 1.82 or 1.74 um. The edit keeps CN's
+       routes.
+     - high
+     - The catch is judged only on the patched layout, which leaves out lna_cn and its
+       routes. The attempts report names its edit as weaker than the fault.
+     - done; the patched layout fails isolation at slow_hot and slow_hot_fast_passives
+   * - 34
+     - The lowest bandwidth of the range lies at ss, 1.26 V, 85 C, wcs passives and 90 uA,
+       2 MHz under slow_hot, and the comment in ``signoff/lna.toml`` still named slow_cold.
+     - low
+     - The crossing slow_hot_high joins ``signoff/study.toml``, and the comment is
+       corrected.
+     - done; ``doc/reports/crossings.txt``
+
+The same reviewer found that a 2 um wide RF of the same value, 3.655 um long, gives the same
+noise figure and bandwidth within 0.002 dB and 0.002 GHz. It would keep RF's width, but
+would widen the drain lane, so we keep the length.

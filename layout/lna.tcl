@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lna_floorplan.tcl]
 # painted again mirrored about x = 0 for the right side unless it is marked as the left's or the right's own.
 namespace eval lomprim::lna {
     variable drawn_for {mn_fingers 170 mn_rows 5 mp_fingers 120 mp_rows 3 mr_fingers 11 cn 30}
-    variable passives_for {coupling_plate {25 25} feedback {rppd 2 3.15} series {rppd 7 0.55} bias {rhigh 1 14}}
+    variable passives_for {coupling_plate {25 25} feedback {rppd 1.82 3.15} series {rppd 7 0.55} bias {rhigh 1 14}}
 
     # Metal around a via, and the via areas Magic cuts into Via1 to Via4 and TopVia1
     variable via_pad 0.05

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lna_devices.tcl]
 namespace eval lomprim::floorplan {
     # Passive sizes per side, as in scripts/lna_schematic.py; the devices come from lna_devices.tcl.
     variable coupling_plate {25 25}
-    variable feedback {rppd 2 3.15}
+    variable feedback {rppd 1.82 3.15}
     variable series {rppd 7 0.55}
     variable bias {rhigh 1 14}
 
@@ -23,6 +23,10 @@ namespace eval lomprim::floorplan {
     # Columns, in um: drain lane beside lna_mn's drain spine, RF and RS, the shielded input route
     variable drain_lane 2.0
     variable resistor_gap 1.0
+
+    # RF is centred in a row this tall at the top of the drain lane, so that its width can change
+    # while RS and the routes to both stay in place.
+    variable feedback_row 2.0
     variable input_gap 1.5
     variable input_channel 6.0
     variable side_edge 1.0
@@ -93,6 +97,7 @@ proc lomprim::floorplan::draw {{cell lna_floorplan}} {
     variable top_edge
     variable drain_lane
     variable resistor_gap
+    variable feedback_row
     variable input_gap
     variable input_channel
     variable side_edge
@@ -154,8 +159,12 @@ proc lomprim::floorplan::draw {{cell lna_floorplan}} {
     place_centre lna_cn $cn_y0 $cn_w
 
     # RF at the top of the drain lane, next to the pair channel, RS under it
-    set rf_y0 [expr {$mn_y0 + $mn_h - $rf_h}]
-    set rs_y0 [expr {$rf_y0 - $resistor_gap - $rs_h}]
+    if {$rf_h > $feedback_row} {
+        lomprim::fail "RF is $rf_h um wide, more than its $feedback_row um row"
+    }
+    set row_y0 [expr {$mn_y0 + $mn_h - $feedback_row}]
+    set rf_y0 [expr {$row_y0 + ($feedback_row - $rf_h) / 2.0}]
+    set rs_y0 [expr {$row_y0 - $resistor_gap - $rs_h}]
     place_pair lna_fp_rf [expr {$resistor_x1 - $rf_w}] $rf_y0 $rf_w 90
     place_pair lna_fp_rs [expr {$resistor_x1 - $rs_w}] $rs_y0 $rs_w 90
 

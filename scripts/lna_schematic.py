@@ -6,7 +6,7 @@ from pathlib import Path
 
 DEFAULT_OUT = Path(__file__).resolve().parent.parent / "xschem/lna.sch"
 SIZES = dict(mn_fingers="170", mp_fingers="120", mr_fingers="11",
-             rf_w="2e-6", rf_l="3.15e-6", rf_b="0", rs_w="7e-6", rs_l="0.55e-6", rb_w="1e-6", rb_l="14e-6",
+             rf_w="1.82e-6", rf_l="3.15e-6", rf_b="0", rs_w="7e-6", rs_l="0.55e-6", rb_w="1e-6", rb_l="14e-6",
              cc_w="25u", cc_l="25u", cn_units="4", cn_w="2.18u", cn_l="2.18u")
 FINGERS = ("mn_fingers", "mp_fingers", "mr_fingers", "cn_units")
 

@@ -509,7 +509,7 @@ def test_twin_that_finds_nothing_to_change_fails():
 
 # The decks as xschem writes them
 
-DECKS = ["tb_dc", "tb_ac", "tb_noise", "tb_sparam", "tb_cm", "tb_ip3"]
+DECKS = ["tb_dc", "tb_ac", "tb_noise", "tb_noise_parts", "tb_sparam", "tb_cm", "tb_ip3"]
 SOURCES = {"tb_cm": ".subckt bench_cmport P N IN VSS"}
 
 

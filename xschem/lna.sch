@@ -26,7 +26,7 @@ N -380 -130 -380 -60 {lab=DP}
 N -380 -60 -380 10 {lab=DP}
 N -380 -60 -320 -60 {lab=DP}
 C {lab_pin.sym} -320 -60 0 1 {name=l7 sig_type=std_logic lab=DP}
-C {sg13g2_pr/rppd.sym} -240 -60 0 0 {name=RF1 w=2e-6 l=3.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} -240 -60 0 0 {name=RF1 w=1.82e-6 l=3.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1) * @l + ( 1.081 * ( @w + 6.0e-9 ) + 0.18e-6 ) * @b ) / ( @w + 6.0e-9 ) ) / @m )"}
 N -240 -90 -240 -120 {lab=DP}
 C {lab_pin.sym} -240 -120 0 0 {name=l8 sig_type=std_logic lab=DP}
@@ -81,7 +81,7 @@ N 420 -130 420 -60 {lab=DN}
 N 420 -60 420 10 {lab=DN}
 N 420 -60 480 -60 {lab=DN}
 C {lab_pin.sym} 480 -60 0 1 {name=l26 sig_type=std_logic lab=DN}
-C {sg13g2_pr/rppd.sym} 560 -60 0 0 {name=RF2 w=2e-6 l=3.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 560 -60 0 0 {name=RF2 w=1.82e-6 l=3.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1
 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1) * @l + ( 1.081 * ( @w + 6.0e-9 ) + 0.18e-6 ) * @b ) / ( @w + 6.0e-9 ) ) / @m )"}
 N 560 -90 560 -120 {lab=DN}
 C {lab_pin.sym} 560 -120 0 0 {name=l27 sig_type=std_logic lab=DN}

@@ -23,20 +23,29 @@ Each command does its own set-up on a fresh machine (`scripts/setup.sh`).
 | `make signoff` | builds every view into `build/` and runs `signoff run signoff/lna.toml` |
 | `make test` | runs the project's own tests |
 
-`make` alone builds the views, and `make lock-check` compares `signoff/lna.limits.toml`
-with the locked file. `scripts/copy_lock.sh` copies the locked file in. `make study`
+`make` alone builds the views, and `make lock-check` compares the copies of the locked
+limits files in `signoff/` with the lock. `scripts/copy_lock.sh` copies them in. The RF
+switch and the mixer have their limits files but no configuration yet. `make study`
 runs the LNA on its extracted devices at the five corners, with its CN, RS and mirror
 sweeps, outside CI, and writes `doc/reports/lna_study.txt`. `make devices` builds and
 extracts the LNA's device cells, and `make floorplan` draws the first floorplan.
+
+Three targets run the extracted LNA outside CI and write generated reports to
+`doc/reports/`. `make noise-margin` records the attempts at the noise figure's margin as
+edits of the extracted netlist at every corner (`noise_margin.txt`), `make crossings`
+runs every RF bench once at the crossings of `signoff/study.toml` (`crossings.txt`), and
+`make signoff-table` tabulates the last `signoff run signoff/lna.toml` by corner
+(`lna_signoff.txt`).
 
 The project's own layout checks and analyses stand beside signoff, and CI runs each of
 them. The checks are Python modules in `checks/` with the targets `make shield-check`,
 `make slotcap-check`, `make branch-match`, `make ring-check`, `make gate-contacts`,
 `make pair-pattern` and `make wiring-budget`, described in `doc/checks.rst`. CI also runs
-`scripts/no_neutralisation_k.sh`, which prints the LNA's K_min without its neutralisation
-pair beside the clean figure. The analyses are Python modules in
-`analyses/` with the targets `make gate-analysis` and `make slotcap-analysis`, described in
-`doc/analyses.rst`. Each runs from the repository root as `python3 -m checks.NAME` or
+`scripts/no_neutralisation.sh`, which prints the LNA's isolation and K_min without its
+neutralisation pair beside the clean figures at every corner. The analyses are Python modules in
+`analyses/` with the targets `make gate-analysis`, `make slotcap-analysis` and
+`make noise-breakdown`, described in `doc/analyses.rst`. The noise breakdown writes
+`doc/reports/noise_breakdown.txt`. Each runs from the repository root as `python3 -m checks.NAME` or
 `python3 -m analyses.NAME`. The primitives themselves are described in
 `doc/primitives.rst`.
 
@@ -47,7 +56,7 @@ pair beside the clean figure. The analyses are Python modules in
 | `layout/` | Magic Tcl generators, one primitive a file, and the reference instances in `reference.tcl` |
 | `xschem/` | schematics and symbols, netlisted for LVS with `lvs_netlist` set, and the testbenches |
 | `checks/` | the project's own layout checks |
-| `analyses/` | the gate and slotted-capacitor analyses and the LNA's schematic study |
+| `analyses/` | the gate and slotted-capacitor analyses, the LNA's noise breakdown and its schematic study |
 | `lomprim/` | readers shared by the checks and analyses, for GDS nets and SPICE netlists |
 | `scripts/` | build helpers for the set-up, the locked file and the LNA schematic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
