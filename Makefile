@@ -122,8 +122,9 @@ $(SLOTCAP_RUN)/params.json: layout/reference.tcl layout/lomprim_lib.tcl layout/l
 slotcap-analysis: build/gds/lomprim_slotcap.gds build/gds/lomprim_cmim_ref.gds \
 		build/netlist/lomprim_slotcap.spice build/netlist/lomprim_cmim_ref.spice $(SLOTCAP_RUN)/params.json
 	@signoff extract signoff/lna.toml lomprim_slotcap lomprim_cmim_ref || exit 2
-	@$(PYTHON) -m analyses.slotcap_analysis --params $(SLOTCAP_RUN)/params.json --run $(SLOTCAP_RUN) \
-		--slotcap build/extracted/lomprim_slotcap.spice --cmim build/extracted/lomprim_cmim_ref.spice
+	@$(KLAYOUT_PYTHON) -m analyses.slotcap_analysis --params $(SLOTCAP_RUN)/params.json --run $(SLOTCAP_RUN) \
+		--slotcap build/extracted/lomprim_slotcap.spice --cmim build/extracted/lomprim_cmim_ref.spice \
+		--gds build/gds/lomprim_slotcap.gds
 
 # Rg and Cgd of both gate-end variants against hand values, then the LNA-sized device measured only.
 # The script exits 1 on a miss and 2 when it cannot run.
@@ -149,6 +150,11 @@ MOS_CHECK_CELLS := lomprim_nmos16 lomprim_nmos16_1end lomprim_pmos16 lomprim_nmo
 .PHONY: ring-check
 ring-check: $(MOS_CHECK_CELLS:%=build/gds/%.gds)
 	@$(KLAYOUT_PYTHON) -m checks.ring_check $^
+
+# The kit's antenna rules on every layout, which signoff's drc does not run
+.PHONY: antenna-check
+antenna-check: $(CELLS:%=build/gds/%.gds) build/gds/lna.gds
+	@$(KLAYOUT_PYTHON) -m checks.antenna $^
 
 # Finger order and centroids of the differential pair against its resolved parameters;
 # its parameter file comes from the build/gds/%.params.json rule.

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from lomprim.ngspice import kit_folder, run_ngspice
+from lomprim.plate_mesh import Mesh
 from lomprim.spice_netlist import NetlistError, read_subckt, spice_value
 
 FREQUENCIES = (1e9, 5e9)
@@ -32,9 +33,16 @@ VIA_SPACE = 0.22
 # Plate segments along the signal in the netlist with plate resistance
 SEGMENTS = 40
 
+# Plates and vias of the mesh, by the number of plates
+MESH_METALS = {2: ("metal3", "metal4"), 3: ("metal3", "metal4", "metal5")}
+MESH_VIAS = {2: (), 3: ("via3", "via4")}
+
 # Rows whose miss is known and kept in view, with the reason
-LISTED = {
-    "slotcap R as extracted": "Magic writes no resistor for lomprim_slotcap",
+LISTED = {}
+
+# Rows printed beside the others and not judged, with the reason
+INFORMATION = {
+    "slotcap R as extracted": "Magic writes no resistor for lomprim_slotcap, and the plate mesh row stands in",
 }
 
 
@@ -237,6 +245,13 @@ def with_plate_resistance(cell, body, g):
     return "\n".join(lines) + "\n", sum(direct)
 
 
+def with_plate_mesh(cell, body, g, gds):
+    """The cell as a resistor mesh of its drawn plates, with its PLUS-MINUS capacitance spread over them."""
+    metals, vias = MESH_METALS[g["plates"]], MESH_VIAS[g["plates"]]
+    mesh = Mesh(gds, cell, metals, vias, {metal: RSMET for metal in metals}, {via: RVIA for via in vias})
+    return mesh.subcircuit(cell, body), mesh.summary()
+
+
 def plain_cell(cell, body):
     """The cell as read, with its ports in the order that the deck's instance uses."""
     return "\n".join([f".subckt {cell} PLUS MINUS"] + [" ".join(w) for w in body] + [f".ends {cell}"]) + "\n"
@@ -322,19 +337,27 @@ def compare(name, measured, estimate, tolerance=TOLERANCE):
     worst = max(points, key=lambda point: abs(point[2] - 1))
     passed = all(point[3] for point in points)
     return {"name": name, "estimate": estimate, "points": points, "worst": worst, "passed": passed,
-            "listed": LISTED.get(name)}
+            "listed": LISTED.get(name), "information": INFORMATION.get(name)}
+
+
+def judged(row):
+    return row["information"] is None
 
 
 def verdict(row):
+    if not judged(row):
+        return f"for information only, not judged ({row['information']})"
     if row["passed"]:
         return "pass"
     return f"miss (listed: {row['listed']})" if row["listed"] else "MISS"
 
 
-def analyse(params, slotcap=None, cmim=None, run="build/sim/slotcap_analysis", kit=None):
-    """Measured figures and comparison rows of the netlists given."""
+def analyse(params, slotcap=None, cmim=None, run="build/sim/slotcap_analysis", kit=None, gds=None):
+    """Measured figures and comparison rows of the netlists given; GDS is the slotted capacitor's layout."""
     if slotcap is None and cmim is None:
         raise AnalysisError("no netlist to analyse")
+    if slotcap is not None and gds is None:
+        raise AnalysisError("the slotted capacitor needs its GDS for the plate mesh")
     kit = kit_folder(kit)
     run = Path(run)
     measured, rows, notes = {}, [], []
@@ -352,17 +375,22 @@ def analyse(params, slotcap=None, cmim=None, run="build/sim/slotcap_analysis", k
                                      run / "slotcap_extracted", kit))
         text, direct = with_plate_resistance("lomprim_slotcap", body, g)
         plated = figures(simulate("lomprim_slotcap", text, run / "slotcap_plates", kit))
+        text, mesh = with_plate_mesh("lomprim_slotcap", body, g, gds)
+        meshed = figures(simulate("lomprim_slotcap", text, run / "slotcap_mesh", kit))
         measured["slotcap as extracted"] = (g, extracted)
         measured["slotcap with plate resistance"] = (g, plated)
+        measured["slotcap plate mesh"] = (g, meshed)
         c_estimate, c_parts = slotcap_c_estimate(g)
         r_estimate, r_parts = slotcap_r_estimate(g)
         rows.append(compare("slotcap C", in_fF(extracted, "c"), c_estimate * 1e15))
         rows.append(compare("slotcap R as extracted", in_ohm(extracted), r_estimate))
         rows.append(compare("slotcap R with plate resistance", in_ohm(plated), r_estimate))
+        rows.append(compare("slotcap R of the plate mesh", in_ohm(meshed), r_estimate))
         notes.append(("slotcap C estimate (fF)", {k: v * 1e15 for k, v in c_parts.items()}))
         notes.append(("slotcap R estimate (ohm)", r_parts))
         notes.append(("slotcap netlist", {"capacitance straight between PLUS and MINUS (fF)": direct * 1e15,
                                           "plate area w x l (um2)": g["w"] * g["l"]}))
+        notes.append((f"slotcap plate mesh of {gds}", mesh))
 
     if cmim is not None:
         g = params["lomprim_cmim_ref"]
@@ -401,12 +429,16 @@ def report(measured, rows, notes):
     lines += ["", f"{'comparison':32} {'f GHz':>6} {'measured':>11} {'estimate':>11} {'ratio':>9}  verdict"]
     for row in rows:
         for frequency, value, ratio, passed in row["points"]:
+            mark = ("pass" if passed else "miss") if judged(row) else "info"
             lines.append(f"{row['name']:32} {frequency / 1e9:6g} {value:11.5g} {row['estimate']:11.5g} "
-                         f"{ratio:9.4f}  {'pass' if passed else 'miss'}")
+                         f"{ratio:9.4f}  {mark}")
     lines += ["", f"verdicts, each at its worst point, within {TOLERANCE:.0%} of the estimate:"]
     for row in rows:
         frequency, _, ratio, _ = row["worst"]
-        lines.append(f"{row['name']}: {verdict(row)}, worst ratio {ratio:.4f} at {frequency / 1e9:g} GHz")
+        if judged(row):
+            lines.append(f"{row['name']}: {verdict(row)}, worst ratio {ratio:.4f} at {frequency / 1e9:g} GHz")
+        else:
+            lines.append(f"{row['name']}: {verdict(row)}")
     for title, parts in notes:
         lines += ["", title]
         lines += [f"  {key}: {value:.5g}" for key, value in parts.items()]
@@ -418,18 +450,21 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="geometry from analyses/slotcap_params.tcl")
     parser.add_argument("--slotcap", help="extracted lomprim_slotcap netlist")
     parser.add_argument("--cmim", help="extracted lomprim_cmim_ref netlist")
+    parser.add_argument("--gds", help="lomprim_slotcap's GDS, for the plate mesh")
     parser.add_argument("--run", default="build/sim/slotcap_analysis", help="run folder")
     parser.add_argument("--kit", help="the kit's ihp-sg13g2 folder (default under $PDK_ROOT)")
     args = parser.parse_args(argv)
     try:
         params = read_params(args.params)
-        measured, rows, notes = analyse(params, args.slotcap, args.cmim, args.run, args.kit)
+        measured, rows, notes = analyse(params, args.slotcap, args.cmim, args.run, args.kit, args.gds)
     except NetlistError as error:
         print(f"slotcap_analysis: {error}", file=sys.stderr)
         return 2
     print(report(measured, rows, notes))
-    missed = [row["name"] for row in rows if not row["passed"] and not row["listed"]]
-    print(f"\n{len(rows) - len(missed)} of {len(rows)} rows pass or are listed misses"
+    counted = [row for row in rows if judged(row)]
+    missed = [row["name"] for row in counted if not row["passed"] and not row["listed"]]
+    print(f"\n{len(counted) - len(missed)} of {len(counted)} judged rows pass or are listed misses, "
+          f"{len(rows) - len(counted)} printed for information"
           + (f"; missed: {', '.join(missed)}" if missed else ""))
     return 1 if missed else 0
 

@@ -279,10 +279,11 @@ Slotted capacitor analysis
 ``lomprim_slotcap`` and ``lomprim_cmim_ref`` and compares them with hand estimates.
 ``make slotcap-analysis`` builds both cells, runs
 ``signoff extract signoff/lna.toml lomprim_slotcap lomprim_cmim_ref`` and then the
-analysis. The analysis reads the geometry of both reference instances from a file that
-``analyses/slotcap_params.tcl`` writes, which merges the parameters of
-``layout/reference.tcl`` with each generator's defaults and drawing constants, so every
-estimate follows the drawn cell.
+analysis on both netlists and on ``build/gds/lomprim_slotcap.gds``, from which it takes
+the slotted capacitor's series resistance. The analysis reads the geometry of both
+reference instances from a file that ``analyses/slotcap_params.tcl`` writes, which merges
+the parameters of ``layout/reference.tcl`` with each generator's defaults and drawing
+constants, so every estimate follows the drawn cell.
 
 Measurement
 ~~~~~~~~~~~
@@ -369,26 +370,80 @@ That row checks the measurement on a real netlist with a resistance in it.
    * - MIM reference, R1 and Magic's two wiring resistors
      - 0.1501 ohm
 
-Series resistance in the netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Series resistance from the drawn plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Magic writes no resistor for the slotted capacitor, so its extracted netlist has a series
-R of almost nothing, and that row is the listed miss below. As the gate analysis does for
-poly, we therefore also run a copy of the netlist with the plate and via resistance added
-from the drawn geometry. In that copy the capacitance comes from Magic and the resistance
-from our drawing and the specification. The capacitors that Magic writes straight between
-PLUS and MINUS are removed, split equally between the two gaps and spread over 40 segments
-along each plate in proportion to the metal width of each segment. Each plate becomes a
-ladder of 40 resistors from its sheet resistance. PLUS feeds the Metal3 ladder at its left
-end and the Metal5 ladder through the via columns and tabs, and MINUS leaves the Metal4
-ladder at its right end. Magic's other capacitors stay on the port nodes as extracted.
+R of almost nothing. We therefore put the plate and via resistance in from the drawing and
+the specification, and keep the capacitance that Magic extracts. The plate mesh does this
+from the GDS, and its figure is the cell's series R. A ladder from the generator's
+parameters, the row with plate resistance, does it a second way without the GDS.
+
+The plate mesh, ``lomprim/plate_mesh.py``, reads the GDS with KLayout and cuts the plates
+into one rectangular grid. Grid lines run along every edge of the plates and of the pin
+shapes, and further lines split each interval so that no cell is longer than 0.5 um. Every
+cell whose middle lies on a plate's metal is a node. Two neighbouring cells on the same
+metal are joined by two half cells of sheet resistance in series, at 88 mohm per square.
+Each Via3 and Via4 cut is a 9 ohm resistor between the cells that its middle lies in on
+the metals below and above it, and cuts that share a pair of cells are in parallel. The
+cells under a port's pin shape, the one that holds the port's label, are one node, the port
+itself, so the pin counts no resistance. Every other cell must reach PLUS or MINUS through
+the mesh.
+
+.. list-table:: Ports and plates of the mesh of lomprim_slotcap
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Port
+     - Pin
+     - Metal it reaches
+   * - PLUS
+     - Metal3, on the tab between the island and the plates
+     - Metal3 plate, through Via3 the Metal4 island, through Via4 the Metal5 plate
+   * - MINUS
+     - Metal4, on the tab right of the plates
+     - Metal4 plate
+
+With ``plates`` at 2 the mesh holds Metal3 and Metal4 and no vias. The capacitors that
+Magic writes straight between PLUS and MINUS are spread over every pair of cells where a
+PLUS cell and a MINUS cell lie over each other on neighbouring metals, in proportion to
+the pair's area. For the reference instance these are 4812 pairs over 1203 um2, the
+overlap of both gaps. Magic's other capacitors, to the substrate and the strips, stay on
+the port nodes as extracted. The mesh then runs with the same deck as the other netlists.
+
+The mesh has limits that we accept for these plates. A cell lies on metal or not by its
+middle, so a Manhattan drawing is meshed exactly, but a slanted edge would become a
+staircase. The mesh holds sheet resistance and via cuts only. It has no resistance across
+the metal's thickness, no current crowding inside a cut, and no skin effect, which the
+0.49 um plates do not need at 5 GHz (see below). All of the capacitance between the ports,
+its fringe included, sits on the facing area. The fringe along the slots lies on the
+strips' edges, and the spread puts it on the same strips, each two cells wide. The
+capacitance from a port to the strips carries no plate current, so the
+part of the series branch that runs through the strips lowers Re(Z) a little. With the
+grid step at 0.25 um and 0.125 um, in runs of the module outside the analysis, the series
+R moves from 0.13697 ohm to 0.13682 ohm and 0.13668 ohm.
+
+The mesh cannot run, and the analysis ends with exit code 2, when the GDS or its cell is
+missing or unreadable, a plate's metal is empty, a port has no pin shape under its label or
+its pin covers no metal, a via lands off metal, a cell reaches neither port, PLUS and MINUS
+are one conductor, the netlist holds no capacitor between the ports, or a resistor already
+sits on a port.
+
+The ladder takes the capacitors straight between PLUS and MINUS, splits them equally
+between the two gaps and spreads them over 40 segments along each plate in proportion to
+the metal width of each segment. Each plate becomes a ladder of 40 resistors from its sheet
+resistance. PLUS feeds the Metal3 ladder at its left end and the Metal5 ladder through the
+via columns and tabs, and MINUS leaves the Metal4 ladder at its right end. Magic's other
+capacitors stay on the port nodes, as in the mesh.
 
 Limits
 ~~~~~~
 
 Each comparison passes when the measured figure is within 25% of the estimate at both
 1 GHz and 5 GHz. The analysis prints every point with its ratio and judges each row by its
-worst point.
+worst point. The series R of the slotted capacitor as Magic extracts it is printed on every
+run for information only and is not judged, since the extracted netlist holds no resistor
+for it. The slotted capacitor analysis has no listed miss.
 
 Results
 ~~~~~~~
@@ -411,7 +466,12 @@ Results
      - -3.09e-05 ohm
      - 0.1421 ohm
      - -0.0002
-     - listed miss
+     - for information only
+   * - slotted capacitor R of the plate mesh
+     - 0.1370 ohm
+     - 0.1421 ohm
+     - 0.964
+     - pass
    * - slotted capacitor R with plate resistance
      - 0.1359 ohm
      - 0.1421 ohm
@@ -437,12 +497,17 @@ be 85.424 fF. Magic's capacitance straight between the plates is 86.652 fF, 1.4%
 that, and the 1.0 fF that PLUS and MINUS couple through the floating strips brings the
 measured value to 2.6% above it.
 
-The netlist with plate resistance comes out 4.4% under the closed form. By hand, about 2%
-of that is the strip path, which carries no plate resistance, and about 1.4% is the solid
-frame at each fed end. The via columns are 40% of the estimate, so a second column of Via3
-and Via4 would take about 0.03 ohm off. The plates are 0.49 um thick, and the skin depth
-that RSMET and TMET give for aluminium at 5 GHz is about 1.5 um by hand, so the sheet
-resistance holds at both frequencies.
+The plate mesh comes out 3.6% under the closed form. Run outside the analysis with only
+Magic's capacitor straight between the ports, it reads 0.1402 ohm (ratio 0.986), so the
+path through the strips makes about 2.3 points of the difference. In two more such runs,
+the mesh reads 0.0819 ohm with the vias at no resistance, against 0.0859 ohm for the
+plates and tabs in the estimate, and 0.0549 ohm with the metal at no resistance, against
+0.0563 ohm for the via columns. The ladder comes out 4.4% under the closed form. By hand,
+about 2% of that is the strip path and about 1.4% is the solid frame at each fed end. The
+mesh and the ladder agree within 0.8%. The via columns are 40% of the estimate, so a
+second column of Via3 and Via4 would take about 0.03 ohm off. The plates are 0.49 um
+thick, and the skin depth that RSMET and TMET give for aluminium at 5 GHz is about 1.5 um
+by hand, so the sheet resistance holds at both frequencies.
 
 .. list-table:: lomprim_slotcap against lomprim_cmim_ref, from ``make slotcap-analysis``
    :header-rows: 1
@@ -461,20 +526,21 @@ resistance holds at both frequencies.
      - 0.0793 fF/um2 over 1105.5 um2
      - 1.530 fF/um2 over 65.77 um2
    * - series R
-     - 0.1359 ohm with plate resistance
+     - 0.1370 ohm of the plate mesh
      - 0.1509 ohm
    * - Q at 1 GHz
-     - 13360 with plate resistance
+     - 13260 of the plate mesh
      - 10480
    * - Q at 5 GHz
-     - 2672 with plate resistance
+     - 2651 of the plate mesh
      - 2097
 
-With its plate resistance the slotted capacitor has 10% less series resistance and 27%
-more Q than the MIM reference. Divided by the cell areas in ``doc/primitives.rst``, it
-takes 14 times the MIM reference's cell area per fF. Its PLUS also carries 30 fF to the
-substrate and the strips, against 1.2 fF for the MIM. Neither Q counts loss in the
-substrate, because Magic's netlist ties the substrate node to ground without resistance.
+With the resistance of its plate mesh the slotted capacitor has 9% less series resistance
+and 26% more Q than the MIM reference. Divided by the cell areas in
+``doc/primitives.rst``, it takes 14 times the MIM reference's cell area per fF. Its PLUS
+also carries 30 fF to the substrate and the strips, against 1.2 fF for the MIM. Neither Q
+counts loss in the substrate, because Magic's netlist ties the substrate node to ground
+without resistance.
 
 Tests
 ~~~~~
@@ -486,19 +552,51 @@ series with an ideal capacitor gives C at 1.2501, 1.2499, 0.7501 and 0.7499 time
 estimate, and the two outer cases must miss while the inner ones pass. A cap_cmim behind
 1.5 nH rises to 1.289 times the estimate at 5 GHz, and one beside 48.5 fF behind 984 ohm
 falls from 1.293 times at 1 GHz. Each must miss at that worst point. A capacitor-only
-netlist must pass with its R row printed as the listed miss. The tests also hold the
-estimates to hand formulas, including 80 vias per column. A missing or garbled netlist,
-one without the MINUS port, one without a capacitor between the plates or without a
-cap_cmim, a device that ngspice does not know, a missing or garbled geometry file, and a
-missing kit must each end with exit code 2.
+netlist with the reference instance that the tests draw in Magic must exit with 0, with its
+extracted R row printed for information and both resistance rows passing. The tests also
+hold the estimates to hand formulas, including 80 vias per column. A missing or garbled
+netlist, one without the MINUS port, one without a capacitor between the plates or without
+a cap_cmim, a device that ngspice does not know, a missing or garbled geometry file, a
+missing or garbled GDS, no GDS given, and a missing kit must each end with exit code 2.
 
-Listed miss
-~~~~~~~~~~~
+``tests/test_slotcap_mesh.py`` holds the plate mesh to plates that the tests draw with
+KLayout, with R_sheet = 88 mohm per square and answers by hand.
 
-The series R of the slotted capacitor as Magic extracts it is the one listed miss, and the
-analysis prints it with its figures on every run. Its small negative value comes from the
-1 mohm resistor that ties the substrate node to ground. The row stands in
-``signoff/pending`` as ``lomprim:check:slotcap_analysis``.
+.. list-table:: Tests of the plate mesh
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Must give
+   * - 20 um by 10 um Metal3 plate fed along its left edge, over a Metal4 ground plane
+       wholly under the MINUS pin, 1 pF between the ports
+     - Re(Z) at 1 GHz within 1% of R_sheet L/(3 W) = 58.67 mohm, far below the RC corner
+       near 900 GHz
+   * - the same plate with MINUS on its right edge and no capacitance
+     - R_sheet L/W = 0.176 ohm within 0.01%
+   * - either plate with a cut 1 um wide across 80% of its width, half way along
+     - more than 1.1 times the R of the plate without the cut
+   * - four Via3 cuts between plates under PLUS and MINUS, two of them in one grid cell
+     - 9 ohm/4 within 0.01%
+   * - the mesh row against estimates at 1/1.2501, 1/1.2499, 1/0.7499 and 1/0.7501 of the
+       ground-plane plate's R
+     - a miss at 1.2501 and 0.7499, a pass at 1.2499 and 0.7501
+   * - the reference instance drawn by Magic, with the capacitor-only netlist
+     - 80 cuts in each via column, 2 x 601.5 um2 of facing area, R within 25% of the
+       estimate
+   * - the same with RVIA doubled
+     - R higher by the estimate's via part, 2 x 9 ohm/80/4, within 5%
+   * - the two-plate variant drawn by Magic
+     - R within 25% of its estimate
+
+The ground-plane plate reads 58.685 mohm, the shorted plate 0.17600 ohm, and the cut
+raises them to 102.9 mohm and 0.3545 ohm. Broken inputs must each raise an error that names
+the fault: the reference instance without its Via4 cuts, without Metal5, without the MINUS
+label or without the PLUS pin shape, a Via3 cut in a slot, a missing or garbled GDS, a GDS
+without the cell, a plate layer missing from the GDS, and a netlist that lacks the cell,
+cannot be read, holds a value that is no number or a line cut short, has no capacitor
+between the ports or has a resistor on a port. So must a capacitor between ports that the
+mesh finds on one conductor.
 
 Noise breakdown
 ---------------

@@ -310,3 +310,180 @@ off as floating, and when a routing capacitance is below zero by more than 0.01 
 The parasitics of RF, RS, CC and RB are not in the four cells, so the check counts them as
 routing. A route drawn over a cell can move some of that cell's own capacitance from ground
 to the route's net, which reads as less routing than there is.
+
+Antenna rules
+-------------
+
+The specification asks for no error on the kit's full deck, and signoff's drc does not run
+the kit's antenna rules. ``checks/antenna.py`` runs them on their own. For each layout it
+calls the kit's ``run_drc.py`` in ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/`` with
+``--antenna_only``, which runs ``rule_decks/antenna.drc`` and nothing else, and reads the
+report database of the run. A layout passes when no antenna rule holds a marker.
+``make antenna-check`` runs ``python3 -m checks.antenna`` on the reference instances of
+``make cells`` and on ``build/gds/lna.gds``.
+
+The deck joins GatPoly, Cont, the metals and the vias into nets and divides the area of each
+layer on a net by the area of the gates (GatPoly over Activ) on that net. The metal and via
+ratios add up from Metal1 and Via1 to each layer above, so one long Metal1 route fails the
+rule of every metal from Metal1 to TopMetal2. A net counts as protected by a diode when more
+than 0.16 um² of diffusion off the gates reaches it through contacts. The limits below are
+the kit's rule values, and a ratio equal to its limit fails.
+
+.. list-table:: The kit's antenna rules
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Rule
+     - Ratio to the gate area of the net, or condition
+     - Limit
+   * - Ant.a
+     - GatPoly over field oxide
+     - 200
+   * - Ant.c
+     - Cont
+     - 20
+   * - Ant.b_Metal1 to Ant.b_TopMetal2
+     - metal from Metal1 up to the named metal, without a diode
+     - 200
+   * - Ant.e_Metal1 to Ant.e_TopMetal2
+     - the same, with a diode
+     - 20000
+   * - Ant.d_Via1 to Ant.d_TopVia2
+     - via from Via1 up to the named via, without a diode
+     - 20
+   * - Ant.f_Via1 to Ant.f_TopVia2
+     - the same, with a diode
+     - 500
+   * - Ant.g
+     - area of a drawn protection diode on a gate net
+     - at least 0.16 um²
+   * - Ant.h and Ant.i
+     - a drawn n diode in NWell, or a drawn p diode in the p-well
+     - none
+
+Each layout runs in its own emptied folder ``build/antenna/CELL/``, with the name of its GDS
+file as its top cell. The run uses one thread. It is given ``--mp=1`` and ``--density_thr=1``,
+the thread count that ``run_drc.py`` hands to KLayout for every deck, and the deck's log then
+reads "KLayout will use 1 thread(s)". We run the deck flat (``--run_mode=flat``). In the kit's
+default deep mode a violation in a subcell that is placed several times gives one marker in
+the subcell, while the flat run gives one marker in the top cell for each gate. On the LNA both
+modes took about 4 s.
+
+A run writes ``CELL_CELL_antenna.lyrdb``, the deck's log ``CELL_CELL_antenna.log`` and its own
+log ``drc_run_TIME.log``, and the check keeps the run's output in ``run.log``. The report lists
+all 31 antenna rules as categories whether or not they hold a marker, so a report without
+markers is a clean run only when it lists them. ``run_drc.py`` exits with 1 on violations and
+on a failed run alike, so the exit code alone does not tell them apart. The check therefore
+holds the report, the exit code and the log to each other, as the table shows.
+
+.. list-table:: What ``make antenna-check`` judges
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Passes when
+   * - Markers
+     - no rule holds a marker, or no more than ``LISTED`` in the module accepts for the cell and
+       rule
+   * - Report
+     - the run folder holds one report, written by ``antenna.drc`` on the cell, listing the 31
+       antenna rules and no other rule, with every marker in a listed rule and in the top cell
+   * - Run
+     - it exits with 0 and the report holds no marker, or with 1 and the report holds markers,
+       and its output says that the antenna checks ran to completion
+   * - Tools and input
+     - ``$PDK_ROOT``, ``run_drc.py``, ``klayout`` and ``prlimit`` are found, and the GDS reads
+       and holds a cell of its file's name
+   * - Time
+     - the run stays within 300 s of processor time, and 3000 s on the wall clock
+
+Anything but a pass or a marker ends in an ``ERROR`` line and exit code 2. KLayout's DRC has no
+step count we could bound, so the time limit is the processor time of each process of the run,
+set with ``prlimit``, which other jobs on the machine do not eat into. It is over 50 times the
+longest run, which took 5.4 s. The wall clock limit, ten times as long, catches only a run that
+waits, and ends the run's whole process group. ``LISTED`` is empty. A violation that cannot be
+fixed at once goes there with its cell, rule, count and reason, and more markers than listed
+still fail.
+
+The check prints a line for each cell with its gates, its markers by rule and the time of its
+run, and for a failing cell up to ten places with the rules that fail there. The gates are the
+pieces of GatPoly over Activ, dummies included. A cell without a gate can only fail Ant.h and
+Ant.i, which need drawn diodes, so the shields and capacitors pass because they hold neither
+gates nor diodes. The layouts are judged as drawn. A net of the LNA that reaches a pad
+or a route outside the LNA gains metal there, which this check does not see. The check reports
+no margin, since the deck writes a ratio only for a net that fails.
+
+``tests/test_antenna.py`` draws MOS gates with ``klayout.db`` and runs the kit's deck on them. A
+gate of 1 um by 1 um without a diode, with a Metal1 route of 200.2 um², must fail Ant.b from
+Metal1 to TopMetal2 once each, and the same gate with a route of 199.8 um² must pass. Reports
+written by hand in ``tests/cases/`` hold two markers of Ant.b_Metal1 and one of Ant.d_Via1, listed
+in both orders, and must give both counts. A missing, empty, garbled or truncated report, one
+without the antenna rules, one that misses Ant.i, one on another cell and one from the main deck
+must each end in an error. With the run replaced in the test, exit code 1 with a clean report,
+0 with markers, 0 without the completion line, and 1 with markers but a traceback in place of
+the completion line must each end in an error. A run that exits with 1 and writes no report, a
+run of 5000 gates at a limit of 1 s of processor time, a missing ``run_drc.py``, an unset
+``$PDK_ROOT``, no ``klayout`` on the path, and a missing or garbled GDS or one without its cell
+must end in an error too. Two markers must pass where ``LISTED`` accepts two and fail where it
+accepts one. The wall clock limit and a missing ``prlimit`` have no test, and the test does not
+run the reference instances.
+
+``make antenna-check`` gives the following on the project's layouts. Each run takes about 2.5 s
+to start KLayout and read the deck.
+
+.. list-table:: Antenna rules on the project's layouts, from ``make antenna-check``
+   :header-rows: 1
+   :widths: 30 14 24 14
+
+   * - Cell
+     - Gates
+     - Markers in 31 rules
+     - Run (s)
+   * - lomprim_nmos16
+     - 18
+     - 0
+     - 3.5
+   * - lomprim_nmos16_1end
+     - 18
+     - 0
+     - 3.0
+   * - lomprim_pmos16
+     - 18
+     - 0
+     - 4.0
+   * - lomprim_nmos4
+     - 6
+     - 0
+     - 3.9
+   * - lomprim_nmos200
+     - 210
+     - 0
+     - 3.8
+   * - lomprim_shield
+     - 0
+     - 0
+     - 2.9
+   * - lomprim_shield_vss
+     - 0
+     - 0
+     - 2.8
+   * - lomprim_slotcap
+     - 0
+     - 0
+     - 2.9
+   * - lomprim_cmim_ref
+     - 0
+     - 0
+     - 2.5
+   * - lomprim_neutcap
+     - 0
+     - 0
+     - 2.6
+   * - lomprim_diffpair
+     - 18
+     - 0
+     - 2.9
+   * - lna
+     - 638
+     - 0
+     - 3.3

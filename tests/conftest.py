@@ -1,6 +1,10 @@
-"""The bench calibration values of a run, printed at its end and kept in build/test/bench_calibration.txt"""
+"""The slotted capacitor built once for its tests, and the bench calibration values of a run, kept in build/test/bench_calibration.txt"""
 
 from pathlib import Path
+
+import pytest
+
+from generator_runs import magic
 
 ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = ROOT / "build/test/bench_calibration.txt"
@@ -39,3 +43,13 @@ def pytest_terminal_summary(terminalreporter, config):
     for line in lines:
         terminalreporter.write_line(line)
     terminalreporter.write_line(f"written to {SUMMARY.relative_to(ROOT)}")
+
+
+@pytest.fixture(scope="session")
+def slotcap_gds(tmp_path_factory):
+    """lomprim_slotcap as layout/build.tcl writes it, built once for the slotted-capacitor tests."""
+    folder = tmp_path_factory.mktemp("slotcap")
+    gds = folder / "lomprim_slotcap.gds"
+    built = magic(folder, ROOT / "layout/build.tcl", LOMPRIM_CELL="lomprim_slotcap", LOMPRIM_GDS=str(gds))
+    assert built.returncode == 0, built.stderr
+    return gds

@@ -66,18 +66,8 @@ def test_magic_refuses_without_gds(tmp_path, params, word):
     assert not gds.exists()
 
 
-@pytest.fixture(scope="module")
-def reference(tmp_path_factory):
-    """The reference instance as layout/build.tcl writes it."""
-    folder = tmp_path_factory.mktemp("slotcap")
-    gds = folder / "lomprim_slotcap.gds"
-    run = magic(folder, ROOT / "layout/build.tcl", LOMPRIM_CELL="lomprim_slotcap", LOMPRIM_GDS=str(gds))
-    assert run.returncode == 0, run.stderr
-    return gds
-
-
-def test_reference_nets(reference):
-    findings, text = slotcap_nets.check(reference)
+def test_reference_nets(slotcap_gds):
+    findings, text = slotcap_nets.check(slotcap_gds)
     assert findings == [], findings
     assert "PLUS on metal3 metal4 metal5, MINUS on metal4, 63 floating strips" in text
 
@@ -90,9 +80,9 @@ def test_two_plates_nets(tmp_path):
     assert "PLUS on metal3, MINUS on metal4" in text
 
 
-def edited(reference, tmp_path, change):
+def edited(slotcap_gds, tmp_path, change):
     layout = db.Layout()
-    layout.read(str(reference))
+    layout.read(str(slotcap_gds))
     cell = layout.top_cell()
     change(layout, cell)
     path = tmp_path / "edited.gds"
@@ -104,21 +94,21 @@ def add_box(layout, cell, layer, x0, y0, x1, y1):
     cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
 
 
-def test_short_fails(reference, tmp_path):
+def test_short_fails(slotcap_gds, tmp_path):
     # A Via3 in the lower border strip joins the Metal3 plate to the Metal4 plate.
-    path = edited(reference, tmp_path, lambda layout, cell: add_box(layout, cell, (49, 0), 10.0, 0.4, 10.19, 0.59))
+    path = edited(slotcap_gds, tmp_path, lambda layout, cell: add_box(layout, cell, (49, 0), 10.0, 0.4, 10.19, 0.59))
     findings, _ = slotcap_nets.check(path)
     assert "PLUS and MINUS are one net" in findings
 
 
-def test_open_plate_fails(reference, tmp_path):
+def test_open_plate_fails(slotcap_gds, tmp_path):
     def drop_via4(layout, cell):
         cell.shapes(layout.layer(66, 0)).clear()
-    findings, _ = slotcap_nets.check(edited(reference, tmp_path, drop_via4))
+    findings, _ = slotcap_nets.check(edited(slotcap_gds, tmp_path, drop_via4))
     assert any("metal5 at" in finding and "neither PLUS nor MINUS" in finding for finding in findings), findings
 
 
-def test_tied_strip_fails(reference, tmp_path):
+def test_tied_strip_fails(slotcap_gds, tmp_path):
     def tie(layout, cell):
         strips = db.Region(cell.begin_shapes_rec(layout.layer(8, 0)))
         strip = next(box for box in (polygon.bbox().to_dtype(layout.dbu) for polygon in strips.each())
@@ -126,14 +116,14 @@ def test_tied_strip_fails(reference, tmp_path):
         x = strip.center().x
         for layer in ((19, 0), (10, 0), (29, 0)):
             add_box(layout, cell, layer, x - 0.095, 0.4, x + 0.095, 0.59)
-    findings, _ = slotcap_nets.check(edited(reference, tmp_path, tie))
+    findings, _ = slotcap_nets.check(edited(slotcap_gds, tmp_path, tie))
     assert "PLUS reaches the Metal1 shield" in findings
 
 
-def test_missing_label_fails(reference, tmp_path):
+def test_missing_label_fails(slotcap_gds, tmp_path):
     def unlabel(layout, cell):
         cell.shapes(layout.layer(50, 25)).clear()
-    findings, _ = slotcap_nets.check(edited(reference, tmp_path, unlabel))
+    findings, _ = slotcap_nets.check(edited(slotcap_gds, tmp_path, unlabel))
     assert "no MINUS label on metal" in findings
 
 
@@ -149,8 +139,8 @@ def test_garbled_gds_fails(tmp_path):
         slotcap_nets.check(path)
 
 
-def test_command_line(reference, tmp_path):
-    run = subprocess.run([sys.executable, *NETS, str(reference)], capture_output=True, text=True, timeout=120, cwd=ROOT)
+def test_command_line(slotcap_gds, tmp_path):
+    run = subprocess.run([sys.executable, *NETS, str(slotcap_gds)], capture_output=True, text=True, timeout=120, cwd=ROOT)
     assert run.returncode == 0, run.stdout
     assert "PASS" in run.stdout
     run = subprocess.run([sys.executable, *NETS, str(tmp_path / "none.gds")], capture_output=True, text=True, timeout=120, cwd=ROOT)

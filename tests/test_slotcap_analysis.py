@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from generator_runs import magic
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 PARAMS = CASES / "slotcap_params.json"
@@ -104,13 +106,22 @@ def test_worst_point_in_both_orders():
     assert falling["worst"][:1] == (1e9,) and not falling["passed"]
 
 
-def test_listed_miss_stays_in_view(tmp_path):
-    check = run(tmp_path, "--slotcap", CASES / "slotcap_plates.spice")
+def test_extracted_r_for_information(tmp_path, slotcap_gds):
+    check = run(tmp_path, "--slotcap", CASES / "slotcap_plates.spice", "--gds", slotcap_gds)
     assert check.returncode == 0, check.stdout + check.stderr
-    assert "miss (listed: Magic writes no resistor" in verdict_line(check.stdout, "slotcap R as extracted")
+    assert verdict_line(check.stdout, "slotcap R as extracted").startswith(
+        "slotcap R as extracted: for information only, not judged (Magic writes no resistor")
     assert verdict_line(check.stdout, "slotcap C").startswith("slotcap C: pass")
     assert verdict_line(check.stdout, "slotcap R with plate resistance").startswith(
         "slotcap R with plate resistance: pass")
+    assert verdict_line(check.stdout, "slotcap R of the plate mesh").startswith("slotcap R of the plate mesh: pass")
+    assert "3 of 3 judged rows pass or are listed misses, 1 printed for information" in check.stdout
+
+
+def test_information_row_is_not_judged():
+    row = analysis.compare("slotcap R as extracted", {1e9: 0.0, 5e9: 0.0}, 0.142)
+    assert not row["passed"] and not analysis.judged(row)
+    assert analysis.verdict(row).startswith("for information only")
 
 
 @pytest.mark.parametrize("args,words", [
@@ -123,8 +134,22 @@ def test_listed_miss_stays_in_view(tmp_path):
     (["--cmim", CASES / "cmim_no_device.spice"], "no cap_cmim in lomprim_cmim_ref"),
     ([], "no netlist to analyse"),
 ])
-def test_unusable_input_fails(tmp_path, args, words):
-    check = run(tmp_path, *args)
+def test_unusable_input_fails(tmp_path, slotcap_gds, args, words):
+    given = ["--gds", slotcap_gds] if "--slotcap" in args else []
+    check = run(tmp_path, *args, *given)
+    assert check.returncode == 2
+    assert words in check.stderr
+    assert "pass" not in check.stdout
+
+
+@pytest.mark.parametrize("gds,words", [
+    (None, "needs its GDS for the plate mesh"),
+    (CASES / "no_such.gds", "no GDS"),
+    (CASES / "slotcap_garbled.spice", "unreadable"),
+])
+def test_unusable_gds_fails(tmp_path, gds, words):
+    given = ["--gds", gds] if gds else []
+    check = run(tmp_path, "--slotcap", CASES / "slotcap_plates.spice", *given)
     assert check.returncode == 2
     assert words in check.stderr
     assert "pass" not in check.stdout
