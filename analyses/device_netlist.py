@@ -10,7 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lomprim.spice_netlist import NetlistError, parameters
+from lomprim.sizes import SIZES as DRAWN
+from lomprim.spice_netlist import NetlistError, parameters, statements, subckt_span, words_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/study.toml"
@@ -22,10 +23,11 @@ JOBS = 3
 MAGIC_SECONDS = 600
 EXTRACT_SECONDS = 1800
 
-SIZES = {"mn_fingers": 170, "mn_rows": 0, "mp_fingers": 120, "mp_rows": 0, "mr_fingers": 11, "cn": 30.0}
+SIZES = {"mn_fingers": DRAWN["mn_fingers"], "mn_rows": 0, "mp_fingers": DRAWN["mp_fingers"], "mp_rows": 0,
+         "mr_fingers": DRAWN["mr_fingers"], "cn": float(DRAWN["cn"])}
 WHOLE = ("mn_fingers", "mn_rows", "mp_fingers", "mp_rows", "mr_fingers")
 
-# Finger of every MOS device, in m
+# MOS finger, in m
 FINGER_W = 1e-6
 FINGER_L = 0.13e-6
 
@@ -38,7 +40,7 @@ PORTS = {
 }
 INSTANCES = {"lna_mn": "XMN", "lna_mp": "XMP", "lna_mr": "XMR", "lna_cn": "XCN"}
 
-# A MOS line that the cell holds as a dummy, whose fingers count towards no size
+# Dummy lines count towards no size
 DUMMY = "dummy"
 
 # Schematic device groups: cell, model, and the size that counts their fingers
@@ -50,7 +52,7 @@ GROUPS = {
     "MRDA": ("lna_mr", "sg13_lv_pmos", DUMMY), "MRDB": ("lna_mr", "sg13_lv_pmos", DUMMY),
 }
 
-# The mirror's far dummies, which the schematic draws only where lna_mr keeps them
+# Mirror dummies, drawn only where lna_mr keeps them
 OPTIONAL = ("MRDA", "MRDB")
 
 # xschem's LVS netlist names the first finger MMN1[180] and the rest MN1[179], so one prefix letter may lead.
@@ -149,22 +151,6 @@ def cell_schematics(resolved):
     return texts
 
 
-def statements(text):
-    """Raw lines grouped into statements: a line with its '+' continuations."""
-    groups = []
-    for raw in text.splitlines(keepends=True):
-        if raw.lstrip().startswith("+") and groups:
-            groups[-1].append(raw)
-        else:
-            groups.append([raw])
-    return groups
-
-
-def words_of(statement):
-    joined = " ".join(line.strip().lstrip("+") for line in statement)
-    return joined.split()
-
-
 def group_of(words):
     """The schematic group that an element belongs to, or None."""
     name = words[0]
@@ -202,31 +188,10 @@ def device_nodes(name, group, words):
     return tuple(positional[:-1]), int(round(fingers))
 
 
-def subckt_span(groups, cell, path):
-    """Indices of the .subckt CELL statement and of its .ends."""
-    start = end = None
-    for index, statement in enumerate(groups):
-        words = words_of(statement)
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            if start is not None:
-                raise DeviceNetlistError(f"two subcircuits named {cell} in {path}")
-            start = index
-        elif head == ".ends" and start is not None and end is None:
-            end = index
-    if start is None:
-        raise DeviceNetlistError(f"no .subckt {cell} in {path}")
-    if end is None:
-        raise DeviceNetlistError(f".subckt {cell} in {path} has no .ends")
-    return start, end
-
-
 def find_devices(text, sizes, path="the schematic"):
     """Statement groups of the schematic, the lna .subckt's span, and each device group's lines and nodes."""
     groups = statements(text)
-    start, end = subckt_span(groups, "lna", path)
+    start, end = subckt_span([words_of(statement) for statement in groups], "lna", path, DeviceNetlistError)
     for statement in groups:
         words = words_of(statement)
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in CELLS:
@@ -291,7 +256,7 @@ def connections(found):
 def extracted_cell(text, cell, path):
     """The extracted .subckt CELL's statements, with its port order checked."""
     groups = statements(text)
-    start, end = subckt_span(groups, cell, path)
+    start, end = subckt_span([words_of(statement) for statement in groups], cell, path, DeviceNetlistError)
     ports = tuple(words_of(groups[start])[2:])
     if ports != PORTS[cell]:
         raise DeviceNetlistError(f"{path} gives {cell} the ports {' '.join(ports) or '(none)'}, where the instance "

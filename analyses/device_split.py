@@ -10,7 +10,8 @@ from pathlib import Path
 
 from analyses.gate_analysis import FREQUENCY, VDS, VGS, read_columns
 from lomprim.ngspice import kit_folder, run_ngspice
-from lomprim.spice_netlist import NetlistError, Nets, logical_lines, parameters, read_subckt, spice_value
+from lomprim.sizes import SIZES
+from lomprim.spice_netlist import NetlistError, Nets, elements, parameters, read_single_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,10 +21,12 @@ WORKERS = 3
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
-# The diffusion signoff extract gives every inner finger of lomprim_mos
-DIFFUSION = {"ad": 0.19e-12, "as": 0.19e-12, "pd": 1.38e-6, "ps": 1.38e-6}
+# Inner finger diffusion, in m2 and m
+AREA = SIZES["finger_ad"] / 1e12
+PERIMETER = SIZES["finger_pd"] / 1e6
+DIFFUSION = {"ad": AREA, "as": AREA, "pd": PERIMETER, "ps": PERIMETER}
 
-# Gate and drain ports of each side, for a drawn pair and for a single device
+# Gate and drain ports by side
 LAYOUTS = {
     "pair": (("GA", "DA"), ("GB", "DB")),
     "single": (("G", "D"),),
@@ -36,18 +39,6 @@ class SplitError(NetlistError):
 
 
 # Extracted netlist
-
-def cell_name(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SplitError(f"netlist not readable: {error}") from error
-    names = [line.split()[1] for line in logical_lines(text)
-             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
-    if len(names) != 1:
-        raise SplitError(f"{path} holds {len(names)} .subckt lines, not one")
-    return names[0]
-
 
 def layout_of(ports, kind, name):
     body = BODY[kind]
@@ -77,27 +68,10 @@ def read_device(words, model):
 
 def read_cell(path, kind):
     """The extracted cell: its lines, its port layout and the fingers of each side."""
-    name = cell_name(path)
-    ports, body = read_subckt(path, name)
+    name, ports, body = read_single_subckt(path)
     layout = layout_of(ports, kind, name)
     model = MODELS[kind]
-
-    devices, resistors, capacitors = [], [], []
-    for words in body:
-        head = words[0].lower()
-        if head.startswith("."):
-            raise SplitError(f"unexpected {words[0]} inside .subckt {name}")
-        if head[0] == "x":
-            devices.append(read_device(words, model))
-        elif head[0] in "rc":
-            if len(words) != 4:
-                raise SplitError(f"garbled element: {' '.join(words)}")
-            value = spice_value(words[3])
-            if value <= 0:
-                raise SplitError(f"{words[0]} has a value of {words[3]}")
-            (resistors if head[0] == "r" else capacitors).append(words[:3] + [value])
-        else:
-            raise SplitError(f"unexpected element {words[0]} in .subckt {name}")
+    devices, resistors, capacitors = elements(body, name, lambda words: read_device(words, model))
     if not devices:
         raise SplitError(f".subckt {name} holds no {model}")
 
@@ -299,8 +273,8 @@ def definitions(arguments):
         "Cgd = -Im(Y12)/omega, port 1 at the gate and port 2 at the drain; Cgs = Im(Y11 + Y12)/omega, the gate "
         "to everything but the drain; source, body and the other side's gate and drain at AC ground",
         "model: one kit instance of w = fingers x finger width, ng = fingers, no as/ad given",
-        "per-finger: fingers instances of ng = 1 with ad = as = 0.19p, pd = ps = 1.38u and pre_layout=0 as in the "
-        "extracted device lines, no wiring, less the model",
+        f"per-finger: fingers instances of ng = 1 with ad = as = {SIZES['finger_ad']:g}p, pd = ps = "
+        f"{SIZES['finger_pd']:g}u and pre_layout=0 as in the extracted device lines, no wiring, less the model",
         "wiring: the extracted cell, its device, R and C lines, less the per-finger instances",
     ]
 

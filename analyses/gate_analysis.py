@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lomprim.ngspice import kit_folder, run_ngspice
-from lomprim.spice_netlist import NetlistError, Nets, logical_lines, spice_value
+from lomprim.spice_netlist import NetlistError, Nets, elements, parameters, read_single_subckt, read_text, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,7 +24,7 @@ MAX_SECTIONS = 6
 MODEL = "sg13_lv_nmos"
 PORTS = ("D", "G", "S", "VSS")
 
-# Drawing values that analyses/gate_params.tcl takes from layout/lomprim_mos.tcl, in um
+# Drawing values from gate_params.tcl, in um
 DRAWING = ("pad_start", "pad_half_min", "contact_start", "bus_width")
 CELL_GEOMETRY = ("w", "l", "fingers", "dummies", "rows", "pitch", "bus_lead")
 
@@ -69,13 +69,6 @@ def kit_paths():
         "magic": tech / "magic/ihp-sg13g2-extract.tech",
         "models": tech / "ngspice/models/sg13g2_moslv_mod.lib",
     }
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise AnalysisError(f"{what} not readable: {error}") from error
 
 
 def kit_data(paths):
@@ -151,15 +144,11 @@ def with_geometry(cell, params):
 
 # Extracted netlist
 
-def read_device(words, line):
+def read_device(words):
     positional = [word for word in words[1:] if "=" not in word]
     if len(positional) != 5 or positional[-1].lower() != MODEL:
-        raise AnalysisError(f"device {words[0]} is not a four-terminal {MODEL}: {line}")
-    values = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            values[key.lower()] = spice_value(value)
+        raise AnalysisError(f"device {words[0]} is not a four-terminal {MODEL}: {' '.join(words)}")
+    values = parameters(words[1:])
     for key in ("w", "l"):
         if values.get(key, 0) <= 0:
             raise AnalysisError(f"device {words[0]} has no positive {key}")
@@ -168,39 +157,8 @@ def read_device(words, line):
 
 def read_cell(path):
     """The single .subckt of an extracted netlist, its nets and its fingers."""
-    text = read_text(path, "netlist")
-    name, ports, inside = None, None, False
-    devices, resistors, capacitors = [], [], []
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if name is not None:
-                raise AnalysisError(f"{path} holds more than one .subckt")
-            if len(words) < 3:
-                raise AnalysisError(f"garbled .subckt line: {line}")
-            name, ports, inside = words[1], words[2:], True
-        elif head == ".ends":
-            inside = False
-        elif head.startswith("."):
-            continue
-        elif not inside:
-            raise AnalysisError(f"element outside the .subckt: {line}")
-        elif head[0] == "x":
-            devices.append(read_device(words, line))
-        elif head[0] in "rc":
-            if len(words) < 4:
-                raise AnalysisError(f"garbled element: {line}")
-            value = spice_value(words[3])
-            if value <= 0:
-                raise AnalysisError(f"{words[0]} has a value of {words[3]}")
-            (resistors if head[0] == "r" else capacitors).append((words[0], words[1], words[2], value))
-        else:
-            raise AnalysisError(f"unexpected element {words[0]}")
-    if name is None:
-        raise AnalysisError(f"no .subckt in {path}")
-    if inside:
-        raise AnalysisError(f".subckt {name} has no .ends")
+    name, ports, body = read_single_subckt(path)
+    devices, resistors, capacitors = elements(body, name, read_device)
     missing = [port for port in PORTS if port not in ports]
     if missing:
         raise AnalysisError(f".subckt {name} has no port {' '.join(missing)}")

@@ -2,14 +2,8 @@
 
 source [file join [file dirname [info script]] .. layout reference.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh analyses/gate_params.tcl PATH"
-    exit 2
-}
-set path [lindex $argv 0]
-file delete -force $path
-if {[catch {
-    # Pads, contacts and buses, the same on every finger
+lomprim::export {path} {
+    # Pads, contacts and buses of every finger
     lassign $lomprim::mos::gate_track track0 track1
     set drawing [dict create \
         pad_start $lomprim::mos::pad_start \
@@ -17,7 +11,7 @@ if {[catch {
         contact_start $track0 \
         bus_width [expr {$track1 - $track0}]]
 
-    # Every MOS instance: its parameters, finger pitch and the bus from the spine to its first finger
+    # MOS instances with pitch and bus lead
     set cells {}
     dict for {cell made} $lomprim::reference::cells {
         lassign $made maker given
@@ -39,9 +33,5 @@ if {[catch {
         lomprim::fail "no reference instance is made by mos_in_ring"
     }
 
-    lomprim::write_text $path "\{\n  \"drawing\": [lomprim::json_object $drawing {  }],\n  \"cells\": \{\n[join $cells ",\n"]\n  \}\n\}"
-} message]} {
-    puts stderr $message
-    file delete -force $path
-    exit 1
+    return "\{\n  \"drawing\": [lomprim::json_object $drawing {  }],\n  \"cells\": \{\n[join $cells ",\n"]\n  \}\n\}"
 }

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from analyses.device_netlist import SIZES as DEVICE_SIZES
 from analyses.device_netlist import resolve as device_sizes
+from lomprim.sizes import SIZES as DRAWN
 from lomprim.spice_netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,14 +22,15 @@ CORNERS = "tt,slow_hot,fast_cold,slow_cold,fast_hot"
 RF_BENCHES = ["ac", "noise", "sparam", "cm"]
 JOBS = 6
 
-# The chosen design, as schematic sizes and extracted device sizes
-DESIGN = {"mn_fingers": 170, "mp_fingers": 120, "mr_fingers": 11, "cn": 30.0, "rs_w": "7e-6"}
+# Chosen design
+DESIGN = {"mn_fingers": DRAWN["mn_fingers"], "mp_fingers": DRAWN["mp_fingers"], "mr_fingers": DRAWN["mr_fingers"],
+          "cn": float(DRAWN["cn"]), "rs_w": f"{DRAWN['rs_w']:g}e-6"}
 
-# Sizes that only the schematic draws, passed on as they are
+# Schematic-only sizes
 SCHEMATIC_ONLY = ("rf_w", "rf_l", "rs_l", "rb_w", "rb_l", "cc_w", "cc_l")
 
-# Wiring allowance to ground outside the device cells, per pin
-ALLOWANCE = ["cwire_in=30f", "cwire_out=25f"]
+# Wiring allowance per pin
+ALLOWANCE = [f"cwire_in={DRAWN['cwire_in']:g}f", f"cwire_out={DRAWN['cwire_out']:g}f"]
 
 CN_SWEEP = [28.0, 30.0, 35.0, 40.0, 50.0]
 CN_CORNERS = "slow_cold,slow_hot,fast_cold"
@@ -36,13 +38,13 @@ CN_CORNERS = "slow_cold,slow_hot,fast_cold"
 RS_SWEEP = [("15 ohm", "14.2e-6"), ("20 ohm", "10.65e-6"), ("30 ohm", "7.1e-6"), ("40 ohm", "5.3e-6")]
 MIRROR_SWEEP = [10, 11, 12]
 
-# Attempts at holding bandwidth and noise figure together at slow_hot, each a change to DESIGN
+# Attempts, each a change to DESIGN
 ATTEMPTS = [
     ("CN 50 fF, MN 180", {"cn": 50.0, "mn_fingers": 180}),
     ("CN 35 fF, MN 160", {"cn": 35.0, "mn_fingers": 160}),
     ("CN 35 fF, MN 160, RF 3.4 um", {"cn": 35.0, "mn_fingers": 160, "rf_l": "3.4e-6"}),
     ("CN 30 fF, MN 160", {"cn": 30.0, "mn_fingers": 160}),
-    ("CN 30 fF, MN 170 (chosen)", {}),
+    (f"CN {DESIGN['cn']:g} fF, MN {DESIGN['mn_fingers']} (chosen)", {}),
     ("CN 30 fF, MN 180", {"mn_fingers": 180}),
     ("CN 35 fF, MN 200", {"cn": 35.0, "mn_fingers": 200}),
     ("CN 35 fF, MN 160, MP 132, MR 2 x 12", {"cn": 35.0, "mn_fingers": 160, "mp_fingers": 132, "mr_fingers": 12}),
@@ -69,7 +71,7 @@ def variant(name, design):
     """Schematic, LVS netlist and extracted-device netlist of one design; returns both netlists."""
     folder = WORK / "variants" / name
     folder.mkdir(parents=True, exist_ok=True)
-    # CN as the unit plates that lomprim_neutcap draws, so that the schematic matches the layout
+    # CN as the drawn unit plates
     try:
         plates = device_sizes({**DEVICE_SIZES, **{name: design[name] for name in ("mn_fingers", "mp_fingers",
                                                                                    "mr_fingers", "cn")}})
@@ -81,7 +83,7 @@ def variant(name, design):
              f"cn_l={side}", f"rs_w={design['rs_w']}"]
     sizes += [f"{name}={design[name]}" for name in SCHEMATIC_ONLY if name in design]
     schematic = folder / "lna.sch"
-    code, text = run([sys.executable, "scripts/lna_schematic.py", f"out={schematic}", *sizes])
+    code, text = run([sys.executable, "-m", "scripts.lna_schematic", f"out={schematic}", *sizes])
     if code:
         raise StudyError(f"lna_schematic for {name}: {text}")
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from lomprim.ngspice import kit_folder, run_ngspice
 from lomprim.plate_mesh import Mesh
+from lomprim.sizes import SIZES
 from lomprim.spice_netlist import NetlistError, read_subckt, spice_value
 
 FREQUENCIES = (1e9, 5e9)
@@ -22,8 +23,8 @@ TILD = 0.54  # TILD3 and TILD4 in um, section 2.16
 TMET = 0.49  # TMET3 to TMET5 in um, section 2.16
 RSMET = 0.088  # RSMET3 to RSMET5 in ohm per square, section 2.13
 RVIA = 9.0  # RVIA3 and RVIA4 in ohm per via, section 2.14
-CMIMA = 1.5e-15  # F/um2, section 2.12
-CMIMP = 40e-18  # F/um of MIM perimeter, section 2.12
+CMIMA = SIZES["mim_carea"] / 1e15  # F/um2, section 2.12
+CMIMP = SIZES["mim_cperi"] / 1e15  # F/um of MIM perimeter, section 2.12
 
 # Via arrays as Magic cuts them (squares-grid 5 190 220 for VIA3 and VIA4 in the kit's cifoutput)
 VIA_BORDER = 0.005

@@ -2,16 +2,10 @@
 
 source [file join [file dirname [info script]] .. layout reference.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh analyses/slotcap_params.tcl PATH"
-    exit 2
-}
-set path [lindex $argv 0]
-file delete -force $path
-if {[catch {
+lomprim::export {path} {
     set cells $lomprim::reference::cells
 
-    # Slotted capacitor: its parameters, slot count and the drawing constants the estimates use
+    # Slotted capacitor and its drawing values
     lassign [dict get $cells lomprim_slotcap] maker given
     if {$maker ne "slotcap"} {
         lomprim::fail "lomprim_slotcap is made by '$maker', not slotcap"
@@ -25,7 +19,7 @@ if {[catch {
         dict set slotcap $name [set lomprim::slotcap::$name]
     }
 
-    # MIM reference: the plate that the generator chose
+    # MIM reference plate
     lassign [dict get $cells lomprim_cmim_ref] maker given
     lassign $given generator values
     if {$generator ne "lomprim::cmim_ref::draw"} {
@@ -34,9 +28,5 @@ if {[catch {
     set mim [lomprim::cmim_ref::params {*}$values]
     set cmim [dict create w [dict get $mim w] l [dict get $mim l] c [dict get $mim c]]
 
-    lomprim::write_text $path "\{\n  \"lomprim_slotcap\": [lomprim::json_object $slotcap {  }],\n  \"lomprim_cmim_ref\": [lomprim::json_object $cmim {  }]\n\}"
-} message]} {
-    puts stderr $message
-    file delete -force $path
-    exit 1
+    return "\{\n  \"lomprim_slotcap\": [lomprim::json_object $slotcap {  }],\n  \"lomprim_cmim_ref\": [lomprim::json_object $cmim {  }]\n\}"
 }

@@ -2,13 +2,7 @@
 
 source [file join [file dirname [info script]] .. layout reference.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh checks/reference_params.tcl CELL PATH"
-    exit 2
-}
-lassign $argv cell path
-file delete -force $path
-if {[catch {
+lomprim::export {cell path} {
     if {![dict exists $lomprim::reference::cells $cell]} {
         lomprim::fail "no reference instance named '$cell'"
     }
@@ -29,9 +23,5 @@ if {[catch {
             lomprim::fail "$cell is made by $maker, which has no parameter export"
         }
     }
-    lomprim::write_text $path [lomprim::json_object $fields]
-} message]} {
-    puts stderr $message
-    file delete -force $path
-    exit 1
+    lomprim::json_object $fields
 }

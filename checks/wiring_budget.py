@@ -5,6 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from lomprim.sizes import SIZES
 from lomprim.spice_netlist import NetlistError, Nets, read_subckt, spice_value
 
 CELL = "lna"
@@ -15,7 +16,7 @@ SUBSTRATE = "substrate"
 SUBSTRATE_NODES = ("untied_substrate", "0")
 GROUND = ("VSS", "VDD", "IBIAS", SUBSTRATE)
 
-# The LNA net on each port of the device cells, as analyses.device_netlist connects them
+# LNA nets on the cells' ports, as device_netlist joins them
 CELL_NETS = {
     "lna_mn": {"DA": "DP", "DB": "DN", "GA": "INP", "GB": "INN", "S": "VSS", "VSS": "VSS"},
     "lna_mp": {"DA": "DP", "DB": "DN", "GA": "PGATE1", "GB": "PGATE2", "S": "VDD", "VDD": "VDD"},
@@ -23,12 +24,13 @@ CELL_NETS = {
     "lna_cn": {"INP": "INP", "INN": "INN", "OUTP": "DP", "OUTN": "DN"},
 }
 
-INPUT_FF = 30.0
-OUTPUT_FF = 25.0
+INPUT_FF = float(SIZES["cwire_in"])
+OUTPUT_FF = float(SIZES["cwire_out"])
 COUPLING_FF = 2.0
 TOLERANCE_FF = 0.01
 
-# signoff ties every floating net to node 0 through 1e15 ohm; such a tie is no wire.
+# signoff ties every floating net to node 0 through 1e15 ohm, so a resistor of 1e12 ohm or more is
+# taken as such a tie and not as a wire.
 FLOAT_TIE_OHM = 1e12
 
 SIDES = (("INP", "DP", "OUTP"), ("INN", "DN", "OUTN"))

@@ -1,38 +1,49 @@
 Analyses
 ========
 
-The analyses measure extracted reference instances in plain ngspice and compare each
-figure with a hand value. They are Python modules in ``analyses/``, run from the
-repository root as ``python3 -m analyses.NAME``, and each has a make target that first
-has signoff extract the cells it reads. They read the netlists with
-``lomprim/spice_netlist.py`` and run ngspice with the kit's ``.spiceinit``, one thread
-and a run folder of their own under ``build/sim/``.
+The analyses measure extracted cells in ngspice and compare each figure with a hand value
+or a sum that must hold. They are Python modules in ``analyses/``, run from the repository
+root as ``python3 -m analyses.NAME`` through their make targets, which first have signoff
+extract the cells they read. They read netlists with ``lomprim/spice_netlist.py`` and run
+ngspice with the kit's ``.spiceinit``, one thread and a run folder of their own under
+``build/sim/``.
 
-An analysis exits with 0 when every judged figure is within its limit or is a listed
-miss, with 1 on any other miss, and with 2 when it cannot run, for example on a missing
-or garbled netlist, a missing kit file or an ngspice error. GNU make turns either failure
-into its own exit 2, and its message ``Error 1`` or ``Error 2`` keeps the analysis's
-code. CI runs ``make gate-analysis``, ``make slotcap-analysis`` and ``make noise-breakdown``.
-The noise breakdown compares no figure with a hand value. It splits the noise of the
-extracted LNA by device group and checks its sums against ngspice's own totals.
-``analyses/lna_study.py`` (``make study``) runs the LNA on its extracted devices, and
-``analyses/device_split.py`` (``make device-split``) splits their gate capacitances. Both
-are described in ``doc/lna.rst``. So are the three generators of the reports that
-``doc/lna.rst`` includes: ``analyses/noise_margin.py`` (``make noise-margin``),
-``analyses/crossings.py`` (``make crossings``) and ``analyses/signoff_table.py``
-(``make signoff-table``). Their netlist edits, corner lists and table reading are tested
-in ``tests/test_noise_margin.py`` and ``tests/test_signoff_table.py``.
+An analysis exits with 0 when every judged figure is within its limit or is a listed miss,
+with 1 on any other miss, and with 2 when it cannot run, for example on a missing or
+garbled netlist, a missing kit file or an ngspice error. GNU make turns either failure into
+its own exit 2, and its message ``Error 1`` or ``Error 2`` keeps the analysis's code. No
+analysis has a listed miss.
+
+.. table:: Analyses and their make targets
+
+   ====================  ====================  ============================================  ===
+   Module                Make target           Reads                                         CI
+   ====================  ====================  ============================================  ===
+   ``gate_analysis``     ``gate-analysis``     lomprim_nmos16, lomprim_nmos16_1end and       yes
+                                               lomprim_nmos200, extracted
+   ``slotcap_analysis``  ``slotcap-analysis``  lomprim_slotcap and lomprim_cmim_ref,         yes
+                                               extracted, and the slotted capacitor's GDS
+   ``noise_breakdown``   ``noise-breakdown``   the extracted LNA at slow_hot and             yes
+                                               slow_hot_fast_passives
+   ``lna_study``         ``study``             the schematic and the extracted devices       no
+   ``device_split``      ``device-split``      lna_mn and lna_mp, extracted                  no
+   ``noise_margin``      ``noise-margin``      the extracted LNA at every corner             no
+   ``crossings``         ``crossings``         the extracted LNA at the crossings            no
+   ``signoff_table``     ``signoff-table``     the last ``signoff run signoff/lna.toml``     no
+   ====================  ====================  ============================================  ===
+
+The last five serve the LNA and are described in :doc:`lna`. Their netlist edits, corner
+lists and table reading are tested in ``tests/test_noise_margin.py`` and
+``tests/test_signoff_table.py``. This page describes the first three.
 
 Gate analysis
 -------------
 
 ``analyses/gate_analysis.py`` measures the gate resistance Rg and the gate-drain
 capacitance Cgd of an extracted ``lomprim_mos`` instance with the kit's models at
-``mos_tt`` and 27 C, and compares both with hand values. ``make gate-analysis`` runs
-``signoff extract signoff/lna.toml`` on lomprim_nmos16, lomprim_nmos16_1end and
-lomprim_nmos200 and then the analysis. It judges the two 16-finger instances, which
-differ only in their gate ends. On the 200-finger instance it judges only the flatness
-over the sweep, because the hand value of the gate bus holds for one row only.
+``mos_tt`` and 27 C, and compares both with hand values. It judges the two 16-finger
+instances, which differ only in their gate ends. On the 200-finger instance it judges only
+the flatness over the sweep, because the hand value of the gate bus holds for one row only.
 
 Measurement
 ~~~~~~~~~~~
@@ -58,24 +69,35 @@ Poly resistance
 ~~~~~~~~~~~~~~~
 
 Magic's SG13G2 extraction gives each poly contact 15 ohm and the poly itself no
-resistance. The ``sg13_lv`` models run with ``rfmode = 0``, which selects a model card
-without gate resistance. The ``rfmode = 1`` card carries ``rshg`` = 3 ohm per square and
-``rgo`` = 40 ohm, and we do not use it. We therefore add the poly of every finger from the
-drawn geometry. The sheet resistance is 7.0 ohm per square, the target for salicided n+
-gate polysilicon (RSNRSIL, 6.2 to 7.8) in section 2.7 of the SG13G2 Process
-Specification, Rev. 1.2. The analysis reads the same value from GatPoly's RPSQ in the
-kit's ``libs.tech/parasitics/itf/sg13g2_typ.itf``. The 15 ohm contact is RCM1NPLY in
-section 2.14 and the 0.110 ohm per square of Metal1 is RSMET1 in section 2.13 of the same
-specification, and the analysis reads both from Magic's ``ihp-sg13g2-extract.tech``.
+resistance, and the ``sg13_lv`` models run with ``rfmode = 0``, a model card without gate
+resistance. We therefore add the poly of every finger from the drawn geometry, with the
+values below.
+
+.. table:: Process values of the gate analysis
+
+   =====================  ========================  ============================================
+   Value                  Figure                    Source
+   =====================  ========================  ============================================
+   poly sheet resistance  7.0 ohm per square        RSNRSIL (6.2 to 7.8), section 2.7 of the
+                                                    SG13G2 Process Specification, Rev. 1.2. The
+                                                    analysis reads GatPoly's RPSQ in the kit's
+                                                    ``libs.tech/parasitics/itf/sg13g2_typ.itf``.
+   poly contact           15 ohm                    RCM1NPLY, section 2.14, read from Magic's
+                                                    ``ihp-sg13g2-extract.tech``
+   Metal1 sheet           0.110 ohm per square      RSMET1, section 2.13, read from the same
+                                                    file
+   least model width      0.15 um                   ``wmin`` of the kit's ``sg13_lv_nmos``
+   ``rfmode = 1`` card    ``rshg`` 3 ohm per        not used
+                          square, ``rgo`` 40 ohm
+   =====================  ========================  ============================================
 
 Each finger is split into 6 sub-devices of W/6 = 0.167 um in parallel, the most that keeps
-them at or above the model's least width of 0.15 um (``wmin`` of the kit's
-``sg13_lv_nmos``). Each sub-device sits at the middle of its section of poly, whose
-resistance is Rsh (W/6)/L = 8.97 ohm. A pad stub lies between the diffusion and each
-contact. It is 0.09 um of finger poly at L and then 0.07 um of the 0.30 um pad, 0.926
-squares or 6.48 ohm. A two-ended finger is fed at both ends from its gate node in the
-extracted netlist, where Magic joins both contacts of a finger. A one-ended finger is fed
-at its contact and open at its far end.
+them at or above the least width. Each sub-device sits at the middle of its section of
+poly, whose resistance is Rsh (W/6)/L = 8.97 ohm. A pad stub lies between the diffusion and
+each contact. It is 0.09 um of finger poly at L and then 0.07 um of the 0.30 um pad,
+0.926 squares or 6.48 ohm. A two-ended finger is fed at both ends from its gate node in
+the extracted netlist, where Magic joins both contacts of a finger. A one-ended finger is
+fed at its contact and open at its far end.
 
 Hand values
 ~~~~~~~~~~~
@@ -86,44 +108,27 @@ is Rsh W/(3 n L) one-ended and Rsh W/(12 n L) two-ended. The pad stubs give
 from the gate spine past the dummy to the first finger and then on at the 0.51 um finger
 pitch. Every finger draws the same current, so each segment of the bus carries the fingers
 beyond it, and the bus counts r (n - 1)(2n - 1)/(6n) for a segment of r ohm, plus the
-lead. Two-ended instances have two buses in parallel. The hand values take the pad, contact
-and bus geometry from ``analyses/gate_params.tcl``, which reads it from ``lomprim_mos`` into
-``build/sim/gate_analysis/params.json``. The analysis exits with 2 when that file is missing
-or garbled or describes a different drawing from the netlist. The hand value of Cgd is the sum of ``cgd`` and
-``cgdol`` of every device at the operating point, plus the extracted capacitance between
-the gate and drain nets.
+lead. Two-ended instances have two buses in parallel. The hand values take the pad,
+contact and bus geometry from ``analyses/gate_params.tcl``, which reads it from
+``lomprim_mos`` into ``build/sim/gate_analysis/params.json``. The analysis exits with 2
+when that file is missing or garbled or describes a different drawing from the netlist.
+The hand value of Cgd is the sum of ``cgd`` and ``cgdol`` of every device at the operating
+point, plus the extracted capacitance between the gate and drain nets.
 
-.. list-table:: Hand value of Rg in ohm, from ``make gate-analysis``
-   :header-rows: 1
-   :widths: 24 14 14 14 14 14
+.. table:: Hand value of Rg in ohm, from ``make gate-analysis``
 
-   * - Cell
-     - Channel poly
-     - Pad stubs
-     - Contacts
-     - Metal1 bus
-     - Total
-   * - lomprim_nmos16
-     - 0.280
-     - 0.203
-     - 0.469
-     - 1.210
-     - 2.162
-   * - lomprim_nmos16_1end
-     - 1.122
-     - 0.405
-     - 0.938
-     - 2.420
-     - 4.884
+   ===================  ============  =========  ========  ==========  =====
+   Cell                 Channel poly  Pad stubs  Contacts  Metal1 bus  Total
+   ===================  ============  =========  ========  ==========  =====
+   lomprim_nmos16       0.280         0.203      0.469     1.210       2.162
+   lomprim_nmos16_1end  1.122         0.405      0.938     2.420       4.884
+   ===================  ============  =========  ========  ==========  =====
 
 The Cgd hand values hold 7.736 fF from the model on both instances, and 0.848 fF
 (two-ended) and 0.685 fF (one-ended) of extracted gate-drain wiring. The hand Rg takes
 the gate bus as a plain 0.16 um track. The drawn bus has a Metal1 tooth down to each gate
 contact, which widens it over about half its length, so the measured bus part lies below
 the hand value.
-
-Limits
-~~~~~~
 
 Each measured figure must lie within 25% of its hand value, and Rg and Cgd must each stay
 within 2% of their 1 GHz value over the sweep. A figure outside either limit is a miss,
@@ -132,57 +137,22 @@ and so is a hand value that is zero or not a number.
 Results
 ~~~~~~~
 
-.. list-table:: Gate analysis of the 16-finger instances at 1 GHz, from ``make gate-analysis``
-   :header-rows: 1
-   :widths: 22 34 12 12 10
+.. table:: Gate analysis of the 16-finger instances at 1 GHz, from ``make gate-analysis``
 
-   * - Cell
-     - Figure
-     - Measured
-     - Hand
-     - Ratio
-   * - lomprim_nmos16
-     - Rg, extracted contacts and wiring (ohm)
-     - 1.551
-     - 1.679
-     - 0.924
-   * - lomprim_nmos16
-     - Rg, added poly (ohm)
-     - 0.499
-     - 0.483
-     - 1.032
-   * - lomprim_nmos16
-     - Rg, total (ohm)
-     - 2.049
-     - 2.162
-     - 0.948
-   * - lomprim_nmos16
-     - Cgd (fF)
-     - 8.586
-     - 8.583
-     - 1.000
-   * - lomprim_nmos16_1end
-     - Rg, extracted contacts and wiring (ohm)
-     - 2.933
-     - 3.358
-     - 0.873
-   * - lomprim_nmos16_1end
-     - Rg, added poly (ohm)
-     - 1.542
-     - 1.527
-     - 1.010
-   * - lomprim_nmos16_1end
-     - Rg, total (ohm)
-     - 4.475
-     - 4.884
-     - 0.916
-   * - lomprim_nmos16_1end
-     - Cgd (fF)
-     - 8.423
-     - 8.421
-     - 1.000
+   ===================  =======================================  ========  =====  =====
+   Cell                 Figure                                   Measured  Hand   Ratio
+   ===================  =======================================  ========  =====  =====
+   lomprim_nmos16       Rg, extracted contacts and wiring (ohm)  1.551     1.679  0.924
+   lomprim_nmos16       Rg, added poly (ohm)                     0.499     0.483  1.032
+   lomprim_nmos16       Rg, total (ohm)                          2.049     2.162  0.948
+   lomprim_nmos16       Cgd (fF)                                 8.586     8.583  1.000
+   lomprim_nmos16_1end  Rg, extracted contacts and wiring (ohm)  2.933     3.358  0.873
+   lomprim_nmos16_1end  Rg, added poly (ohm)                     1.542     1.527  1.010
+   lomprim_nmos16_1end  Rg, total (ohm)                          4.475     4.884  0.916
+   lomprim_nmos16_1end  Cgd (fF)                                 8.423     8.421  1.000
+   ===================  =======================================  ========  =====  =====
 
-Every row passes, and Rg and Cgd moved by less than 0.005% over the sweep. The shorted run
+Every row passes, and Rg and Cgd move by less than 0.005% over the sweep. The shorted run
 reads 9.36 ohm on both instances, more than their Rg. The added poly row compares the
 ladder with the closed formula, and the two agree within 3.2%. The model's Cgd of 0.48 fF
 per um of width at this bias lies above the 0.36 fF/um that section 2.1 of the process
@@ -203,87 +173,95 @@ poly. With the gate net's extracted capacitance in place, the gate network adds 
 (one-ended) and 1.822 ohm (two-ended) to Re(Zin). The second gate bus and its pads add
 0.16 fF of extracted gate-drain wiring, so the two-ended device has 1.9% more Cgd.
 
-.. list-table:: Rg against Cgd, from ``make gate-analysis``
-   :header-rows: 1
-   :widths: 24 12 12 18 18
+.. table:: Rg against Cgd, from ``make gate-analysis``
 
-   * - Cell
-     - Gate ends
-     - Rg (ohm)
-     - Cgd (fF)
-     - Gate-drain wiring (fF)
-   * - lomprim_nmos16_1end
-     - 1
-     - 4.475
-     - 8.423
-     - 0.685
-   * - lomprim_nmos16
-     - 2
-     - 2.049
-     - 8.586
-     - 0.848
-   * - lomprim_nmos200
-     - 2
-     - 0.822
-     - 106.8
-     - 9.9
+   ===================  =========  ========  ========  ======================
+   Cell                 Gate ends  Rg (ohm)  Cgd (fF)  Gate-drain wiring (fF)
+   ===================  =========  ========  ========  ======================
+   lomprim_nmos16_1end  1          4.475     8.423     0.685
+   lomprim_nmos16       2          2.049     8.586     0.848
+   lomprim_nmos200      2          0.822     106.8     9.9
+   ===================  =========  ========  ========  ======================
 
-Half the gate resistance for 2% more Cgd makes two-ended fingers the better trade in
-the LNA. The gate bus is drawn 0.38 um beyond the ends of the source and drain straps,
-so a strap end no longer faces the bus across the Metal1 space. Before that change the
-16-finger two-ended device had 1.247 fF of gate-drain wiring and lomprim_nmos200 15.4 fF.
+Half the gate resistance for 2% more Cgd makes two-ended fingers the better trade in the
+LNA. The gate bus is drawn 0.38 um beyond the ends of the source and drain straps, so that
+a strap end does not face the bus across the Metal1 space.
 
-The LNA's MN
-~~~~~~~~~~~~
+The 200-finger device
+~~~~~~~~~~~~~~~~~~~~~
 
-On lomprim_nmos200, 200 two-ended fingers in 5 rows of 40, ``make gate-analysis`` measures
-Rg = 0.822 ohm, of which the added poly is 0.040 ohm and the extracted contacts and wiring
-0.782 ohm, and Cgd = 106.8 fF. With the gate net's capacitance in place the gate network
-adds 0.847 ohm to Re(Zin). In the shunt-feedback stage a noise voltage in series with the
-gate reaches the output much as one in series with the source does. Against the 50 ohm
-source of each side this Rg therefore adds about 1.6% to the source's noise and raises the
-noise figure by less than 0.1 dB, by hand. It barely touches the input match, because it
-sits in series with a gate capacitance whose reactance at 1 GHz is several hundred ohm.
+lomprim_nmos200 has 200 two-ended fingers in 5 rows of 40, close to the LNA's MN of 170
+fingers in 5 rows of 34. ``make gate-analysis`` measures Rg = 0.822 ohm on it, of which the
+added poly is 0.040 ohm and the extracted contacts and wiring 0.782 ohm, and Cgd =
+106.8 fF. With the gate net's capacitance in place the gate network adds 0.847 ohm to
+Re(Zin). In the shunt-feedback stage a noise voltage in series with the gate reaches the
+output much as one in series with the source does. Against the 50 ohm source of each side
+this Rg therefore adds about 1.6% to the source's noise and raises the noise figure by
+less than 0.1 dB, by hand. It barely touches the input match, because it sits in series
+with a gate capacitance whose reactance at 1 GHz is several hundred ohm.
 
 "W-Band CMOS Amplifiers Achieving +10 dBm Saturated Output Power and 7.5 dB NF", section
 III.A, keeps the fingers near 1 um and contacts every gate on both sides, because the gate
 resistance limits fmax and enters the noise figure. Our fingers follow it. At 1 GHz and
 with 200 fingers in parallel the poly part is small, and the 16-finger pair suggests that
 contacting one end only would make Rg up to about twice as large. The extracted contacts
-and wiring make 95% of Rg in MN, almost all of it gate wiring, so a wider gate bus or spine
-in the LNA layout lowers Rg more than any change in the finger.
+and wiring make 95% of Rg in this device, almost all of it gate wiring. A wider gate bus
+or spine therefore lowers Rg more than any change in the finger, and the LNA's routes
+double each gate spine on Metal1 and Metal2 (:doc:`lna`, Layout).
 
 Tests and fault
 ~~~~~~~~~~~~~~~
 
-``tests/test_gate_analysis.py`` runs the analysis on copies of both extracted 16-finger
-netlists in ``tests/fixtures/``. Both must pass, and each swapped variant must miss. Copies
-of the one-ended netlist with a resistor in series with G, or with the gate network's
-resistors scaled, land Rg at ratios 1.260 and 0.740, which miss, and at 1.240 and 0.760,
-which pass. Capacitors to nodes that the hand sum does not see, or that the AC run does
-not see, do the same for Cgd. The tolerance, the flatness and the overall verdict are also
-tested on made-up results, with the miss in either variant. A garbled, truncated, empty or
-missing netlist, a netlist with no finger on G, and a missing kit end in exit code 2.
+.. list-table:: Tests of the gate analysis, in ``tests/test_gate_analysis.py``
+   :header-rows: 1
+   :widths: 30 30 40
 
-The gate_ends_swapped fault (``tests/faults/gate_ends_swapped.patch``) draws
-lomprim_nmos16 with gate contacts at one end only. In
-``signoff run signoff/lna.toml --only faults`` the patched copy makes
-``make gate-analysis`` print ``within 25% of the hand values: MISS`` and fail.
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_both_variants_within_tolerance``
+     - copies of both extracted 16-finger netlists in ``tests/fixtures/``
+     - both pass
+   * - ``test_swapped_variants_are_caught``
+     - the same netlists given as the other variant
+     - each misses
+   * - ``test_rg_near_the_tolerance``
+     - the one-ended netlist with a resistor in series with G, or with its gate resistors
+       scaled
+     - Rg misses at ratios 1.260 and 0.740 and passes at 1.240 and 0.760
+   * - ``test_cgd_near_the_tolerance``
+     - capacitors to nodes that the hand sum or the AC run does not see
+     - Cgd misses and passes at the same ratios
+   * - ``test_tolerance_on_both_sides`` and five more
+     - made-up results, with the miss in either variant
+     - the tolerance, the flatness and the overall verdict name the miss, and a hand value
+       of zero or not a number cannot pass
+   * - ``test_unusable_netlist_fails`` and five more
+     - a garbled, truncated, empty or missing netlist, one with no finger on G, a missing
+       kit, and a missing, garbled or other drawing's parameter file
+     - exit code 2
 
-The gate analysis has no listed miss.
+.. table:: Fault of the gate analysis
+
+   =================  ==================================================  ======================================
+   Fault              Damage                                              Line of ``make gate-analysis``
+   =================  ==================================================  ======================================
+   gate_ends_swapped  lomprim_nmos16 drawn with gate contacts at one end  ``within 25% of the hand values: MISS``
+                      only
+   =================  ==================================================  ======================================
+
+``signoff run signoff/lna.toml --only faults`` applies ``tests/faults/gate_ends_swapped.patch``
+to a copy of the project, and ``make gate-analysis`` fails there with the line above.
 
 Slotted capacitor analysis
 --------------------------
 
 ``analyses/slotcap_analysis.py`` measures C, series R and Q of the extracted
-``lomprim_slotcap`` and ``lomprim_cmim_ref`` and compares them with hand estimates.
-``make slotcap-analysis`` builds both cells, runs
-``signoff extract signoff/lna.toml lomprim_slotcap lomprim_cmim_ref`` and then the
-analysis on both netlists and on ``build/gds/lomprim_slotcap.gds``, from which it takes
-the slotted capacitor's series resistance. The analysis reads the geometry of both
-reference instances from a file that ``analyses/slotcap_params.tcl`` writes, which merges
-the parameters of ``layout/reference.tcl`` with each generator's defaults and drawing
-constants, so every estimate follows the drawn cell.
+``lomprim_slotcap`` and ``lomprim_cmim_ref`` and compares them with hand estimates. It
+reads ``build/gds/lomprim_slotcap.gds`` for the slotted capacitor's series resistance, and
+the geometry of both reference instances from a file that ``analyses/slotcap_params.tcl``
+writes. That file merges the parameters of ``layout/reference.tcl`` with each generator's
+defaults and drawing constants, so every estimate follows the drawn cell.
 
 Measurement
 ~~~~~~~~~~~
@@ -300,15 +278,41 @@ prints the capacitance seen at PLUS with everything else at ground.
 Estimates
 ~~~~~~~~~
 
-The process figures come from the SG13G2 Process Specification, Rev. 1.2 (2023_12_20),
-at their target values. They are the relative permittivity 4.1 (the remark under
-Fig. 1.1.2 in section 1.1, and ER of ox3 and ox4 in the kit's
-``libs.tech/parasitics/itf/sg13g2_typ.itf``), the d = 0.54 um of TILD3 and TILD4 and the
-t = 0.49 um of TMET3 to TMET5 (section 2.16), 88 mohm per square for RSMET3 to RSMET5
-(section 2.13), 9 ohm per via for RVIA3 and RVIA4 (section 2.14), and 1.5 fF/um2 with
-40 aF/um of perimeter for the MIM (CMIMA and CMIMP, section 2.12). The permittivity and
-thickness give 67.2 aF/um2 per gap, against 68 aF/um2 for CAMET3/4 and CAMET4/5 in
-section 2.17.
+The process figures are the target values of the SG13G2 Process Specification, Rev. 1.2
+(2023_12_20).
+
+.. list-table:: Process values of the slotted capacitor analysis
+   :header-rows: 1
+   :widths: 34 20 46
+
+   * - Value
+     - Figure
+     - Source
+   * - relative permittivity
+     - 4.1
+     - the remark under Fig. 1.1.2 in section 1.1, and ER of ox3 and ox4 in the kit's
+       ``libs.tech/parasitics/itf/sg13g2_typ.itf``
+   * - dielectric, TILD3 and TILD4
+     - d = 0.54 um
+     - section 2.16
+   * - metal, TMET3 to TMET5
+     - t = 0.49 um
+     - section 2.16
+   * - sheet, RSMET3 to RSMET5
+     - 88 mohm per square
+     - section 2.13
+   * - via, RVIA3 and RVIA4
+     - 9 ohm per via
+     - section 2.14
+   * - MIM area, CMIMA
+     - 1.5 fF/um2
+     - section 2.12, kept in ``layout/sizes.txt``
+   * - MIM perimeter, CMIMP
+     - 40 aF/um
+     - section 2.12, kept in ``layout/sizes.txt``
+   * - plate overlap, CAMET3/4 and CAMET4/5
+     - 68 aF/um2
+     - section 2.17, against 67.2 aF/um2 per gap from the permittivity and thickness
 
 The capacitance estimate of the slotted capacitor counts, per gap, the overlap, both long
 edges of every slot, the two aligned outer edges along the signal (2 l), and the two edges
@@ -337,38 +341,25 @@ itself holds, the 55 mohm resistor R1 inside the kit's cap_cmim subcircuit and t
 23.8 mohm and 71.3 mohm that Magic extracts on the TopMetal1 lead and the Metal5 plate.
 That row checks the measurement on a real netlist with a resistance in it.
 
-.. list-table:: Estimates for the reference instances, from ``make slotcap-analysis``
-   :header-rows: 1
-   :widths: 46 14
+.. table:: Estimates for the reference instances, from ``make slotcap-analysis``
 
-   * - Part
-     - Value
-   * - slotted capacitor, overlap of two gaps
-     - 80.873 fF
-   * - fringe along the slots
-     - 14.354 fF
-   * - fringe at the aligned outer edges
-     - 1.602 fF
-   * - fringe where one plate runs on
-     - 1.970 fF
-   * - Metal4 island side wall
-     - 0.978 fF
-   * - slotted capacitor, C estimate
-     - 99.778 fF
-   * - Metal4 plate (MINUS), a third of 0.1684 ohm
-     - 0.0561 ohm
-   * - Metal3 and Metal5 plates (PLUS), a quarter of a third each
-     - 0.0281 ohm
-   * - Via3 and Via4 columns of 80 vias, a quarter
-     - 0.0563 ohm
-   * - Metal3, Metal4 and Metal5 tabs between the vias and the plates, a quarter
-     - 0.0017 ohm
-   * - slotted capacitor, series R estimate
-     - 0.1421 ohm
-   * - MIM reference, C estimate
-     - 99.956 fF
-   * - MIM reference, R1 and Magic's two wiring resistors
-     - 0.1501 ohm
+   =========================================================================  ==========
+   Part                                                                       Value
+   =========================================================================  ==========
+   slotted capacitor, overlap of two gaps                                     80.873 fF
+   fringe along the slots                                                     14.354 fF
+   fringe at the aligned outer edges                                          1.602 fF
+   fringe where one plate runs on                                             1.970 fF
+   Metal4 island side wall                                                    0.978 fF
+   slotted capacitor, C estimate                                              99.778 fF
+   Metal4 plate (MINUS), a third of 0.1684 ohm                                0.0561 ohm
+   Metal3 and Metal5 plates (PLUS), a quarter of a third each                 0.0281 ohm
+   Via3 and Via4 columns of 80 vias, a quarter                                0.0563 ohm
+   Metal3, Metal4 and Metal5 tabs between the vias and the plates, a quarter  0.0017 ohm
+   slotted capacitor, series R estimate                                       0.1421 ohm
+   MIM reference, C estimate                                                  99.956 fF
+   MIM reference, R1 and Magic's two wiring resistors                         0.1501 ohm
+   =========================================================================  ==========
 
 Series resistance from the drawn plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -390,19 +381,15 @@ cells under a port's pin shape, the one that holds the port's label, are one nod
 itself, so the pin counts no resistance. Every other cell must reach PLUS or MINUS through
 the mesh.
 
-.. list-table:: Ports and plates of the mesh of lomprim_slotcap
-   :header-rows: 1
-   :widths: 12 40 48
+.. table:: Ports and plates of the mesh of lomprim_slotcap
 
-   * - Port
-     - Pin
-     - Metal it reaches
-   * - PLUS
-     - Metal3, on the tab between the island and the plates
-     - Metal3 plate, through Via3 the Metal4 island, through Via4 the Metal5 plate
-   * - MINUS
-     - Metal4, on the tab right of the plates
-     - Metal4 plate
+   =====  ==========================================  ==========================================
+   Port   Pin                                         Metal it reaches
+   =====  ==========================================  ==========================================
+   PLUS   Metal3, on the tab between the island and   Metal3 plate, through Via3 the Metal4
+          the plates                                  island, through Via4 the Metal5 plate
+   MINUS  Metal4, on the tab right of the plates      Metal4 plate
+   =====  ==========================================  ==========================================
 
 With ``plates`` at 2 the mesh holds Metal3 and Metal4 and no vias. The capacitors that
 Magic writes straight between PLUS and MINUS are spread over every pair of cells where a
@@ -418,10 +405,10 @@ the metal's thickness, no current crowding inside a cut, and no skin effect, whi
 0.49 um plates do not need at 5 GHz (see below). All of the capacitance between the ports,
 its fringe included, sits on the facing area. The fringe along the slots lies on the
 strips' edges, and the spread puts it on the same strips, each two cells wide. The
-capacitance from a port to the strips carries no plate current, so the
-part of the series branch that runs through the strips lowers Re(Z) a little. With the
-grid step at 0.25 um and 0.125 um, in runs of the module outside the analysis, the series
-R moves from 0.13697 ohm to 0.13682 ohm and 0.13668 ohm.
+capacitance from a port to the strips carries no plate current, so the part of the series
+branch that runs through the strips lowers Re(Z) a little. With the grid step at 0.25 um
+and 0.125 um, in runs of the module outside the analysis, the series R moves from
+0.13697 ohm to 0.13682 ohm and 0.13668 ohm.
 
 The mesh cannot run, and the analysis ends with exit code 2, when the GDS or its cell is
 missing or unreadable, a plate's metal is empty, a port has no pin shape under its label or
@@ -436,57 +423,26 @@ resistance. PLUS feeds the Metal3 ladder at its left end and the Metal5 ladder t
 via columns and tabs, and MINUS leaves the Metal4 ladder at its right end. Magic's other
 capacitors stay on the port nodes, as in the mesh.
 
-Limits
-~~~~~~
-
 Each comparison passes when the measured figure is within 25% of the estimate at both
 1 GHz and 5 GHz. The analysis prints every point with its ratio and judges each row by its
-worst point. The series R of the slotted capacitor as Magic extracts it is printed on every
-run for information only and is not judged, since the extracted netlist holds no resistor
-for it. The slotted capacitor analysis has no listed miss.
+worst point. It prints the series R of the slotted capacitor as Magic extracts it for
+information only, since the extracted netlist holds no resistor for it.
 
 Results
 ~~~~~~~
 
-.. list-table:: Comparisons from ``make slotcap-analysis``, the same at 1 and 5 GHz
-   :header-rows: 1
-   :widths: 40 14 14 10 16
+.. table:: Comparisons from ``make slotcap-analysis``, the same at 1 and 5 GHz
 
-   * - Row
-     - Measured
-     - Estimate
-     - Ratio
-     - Verdict
-   * - slotted capacitor C
-     - 87.657 fF
-     - 99.778 fF
-     - 0.879
-     - pass
-   * - slotted capacitor R as extracted
-     - -3.09e-05 ohm
-     - 0.1421 ohm
-     - -0.0002
-     - for information only
-   * - slotted capacitor R of the plate mesh
-     - 0.1370 ohm
-     - 0.1421 ohm
-     - 0.964
-     - pass
-   * - slotted capacitor R with plate resistance
-     - 0.1359 ohm
-     - 0.1421 ohm
-     - 0.956
-     - pass
-   * - MIM reference C
-     - 100.643 fF
-     - 99.956 fF
-     - 1.007
-     - pass
-   * - MIM reference R
-     - 0.1509 ohm
-     - 0.1501 ohm
-     - 1.005
-     - pass
+   =========================================  =============  ==========  =======  ==========
+   Row                                        Measured       Estimate    Ratio    Verdict
+   =========================================  =============  ==========  =======  ==========
+   slotted capacitor C                        87.657 fF      99.778 fF   0.879    pass
+   slotted capacitor R as extracted           -3.09e-05 ohm  0.1421 ohm  -0.0002  not judged
+   slotted capacitor R of the plate mesh      0.1370 ohm     0.1421 ohm  0.964    pass
+   slotted capacitor R with plate resistance  0.1359 ohm     0.1421 ohm  0.956    pass
+   MIM reference C                            100.643 fF     99.956 fF   1.007    pass
+   MIM reference R                            0.1509 ohm     0.1501 ohm  1.005    pass
+   =========================================  =============  ==========  =======  ==========
 
 The slotted capacitor's C is 12% under the estimate, and the slots account for it. Magic
 counts a plate edge's fringe only onto the other layer's area beyond that edge, and
@@ -509,94 +465,107 @@ second column of Via3 and Via4 would take about 0.03 ohm off. The plates are 0.4
 thick, and the skin depth that RSMET and TMET give for aluminium at 5 GHz is about 1.5 um
 by hand, so the sheet resistance holds at both frequencies.
 
-.. list-table:: lomprim_slotcap against lomprim_cmim_ref, from ``make slotcap-analysis``
-   :header-rows: 1
-   :widths: 40 18 18
+.. table:: lomprim_slotcap against lomprim_cmim_ref, from ``make slotcap-analysis``
 
-   * - Figure
-     - lomprim_slotcap
-     - lomprim_cmim_ref
-   * - C between PLUS and MINUS
-     - 87.657 fF
-     - 100.643 fF
-   * - C at PLUS, MINUS and the substrate at ground
-     - 118.104 fF
-     - 101.877 fF
-   * - C per plate area (w l)
-     - 0.0793 fF/um2 over 1105.5 um2
-     - 1.530 fF/um2 over 65.77 um2
-   * - series R
-     - 0.1370 ohm of the plate mesh
-     - 0.1509 ohm
-   * - Q at 1 GHz
-     - 13260 of the plate mesh
-     - 10480
-   * - Q at 5 GHz
-     - 2651 of the plate mesh
-     - 2097
+   ============================================  ======================  =======================
+   Figure                                        lomprim_slotcap         lomprim_cmim_ref
+   ============================================  ======================  =======================
+   C between PLUS and MINUS                      87.657 fF               100.643 fF
+   C at PLUS, MINUS and the substrate at ground  118.104 fF              101.877 fF
+   C per plate area (w l)                        0.0793 fF/um2 over      1.530 fF/um2 over 65.77
+                                                 1105.5 um2              um2
+   series R                                      0.1370 ohm of the       0.1509 ohm
+                                                 plate mesh
+   Q at 1 GHz                                    13260 of the plate      10480
+                                                 mesh
+   Q at 5 GHz                                    2651 of the plate mesh  2097
+   ============================================  ======================  =======================
 
 With the resistance of its plate mesh the slotted capacitor has 9% less series resistance
-and 26% more Q than the MIM reference. Divided by the cell areas in
-``doc/primitives.rst``, it takes 14 times the MIM reference's cell area per fF. Its PLUS
-also carries 30 fF to the substrate and the strips, against 1.2 fF for the MIM. Neither Q
-counts loss in the substrate, because Magic's netlist ties the substrate node to ground
-without resistance.
+and 26% more Q than the MIM reference. Divided by the cell areas in :doc:`primitives`, it
+takes 14 times the MIM reference's cell area per fF. Its PLUS also carries 30 fF to the
+substrate and the strips, against 1.2 fF for the MIM. Neither Q counts loss in the
+substrate, because Magic's netlist ties the substrate node to ground without resistance.
 
 Tests
 ~~~~~
 
-``tests/test_slotcap_analysis.py`` holds the analysis to netlists in ``tests/cases/`` with
-known answers. A 2 ohm resistor in series with 100 fF must give 100 fF, 2 ohm and
-Q = 795.77 at 1 GHz within 0.1%. A 10 um cap_cmim (151.6 fF by the kit) beside or in
-series with an ideal capacitor gives C at 1.2501, 1.2499, 0.7501 and 0.7499 times the
-estimate, and the two outer cases must miss while the inner ones pass. A cap_cmim behind
-1.5 nH rises to 1.289 times the estimate at 5 GHz, and one beside 48.5 fF behind 984 ohm
-falls from 1.293 times at 1 GHz. Each must miss at that worst point. A capacitor-only
-netlist with the reference instance that the tests draw in Magic must exit with 0, with its
-extracted R row printed for information and both resistance rows passing. The tests also
-hold the estimates to hand formulas, including 80 vias per column. A missing or garbled
-netlist, one without the MINUS port, one without a capacitor between the plates or without
-a cap_cmim, a device that ngspice does not know, a missing or garbled geometry file, a
-missing or garbled GDS, no GDS given, and a missing kit must each end with exit code 2.
+.. list-table:: Tests of the slotted capacitor analysis, in ``tests/test_slotcap_analysis.py``
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_ideal_rc_against_hand_values``
+     - 2 ohm in series with 100 fF
+     - 100 fF, 2 ohm and Q = 795.77 at 1 GHz, each within 0.1%
+   * - ``test_capacitance_estimate_by_hand``, ``test_resistance_estimate_by_hand``
+     - the estimates of the reference geometry
+     - equal to hand formulas, 80 vias per column included
+   * - ``test_tolerance_edges``, ``test_netlists_at_the_tolerance``
+     - a 10 um cap_cmim (151.6 fF by the kit) beside or in series with an ideal capacitor
+     - C at 1.2501 and 0.7499 times the estimate misses, and at 1.2499 and 0.7501 passes
+   * - ``test_worst_frequency_decides``, ``test_worst_point_in_both_orders``
+     - a cap_cmim behind 1.5 nH, and one beside 48.5 fF behind 984 ohm
+     - the first rises to 1.289 times the estimate at 5 GHz, the second falls from 1.293
+       times at 1 GHz, and each misses at that worst point
+   * - ``test_extracted_r_for_information``, ``test_information_row_is_not_judged``
+     - a capacitor-only netlist with the reference instance drawn in Magic
+     - exit code 0, the extracted R row printed for information and both resistance rows
+       passing
+   * - ``test_unusable_input_fails`` and three more
+     - a missing or garbled netlist, one without MINUS, without a capacitor between the
+       plates or without a cap_cmim, a device that ngspice does not know, a missing or
+       garbled geometry file or GDS, no GDS given, a missing kit
+     - exit code 2
 
 ``tests/test_slotcap_mesh.py`` holds the plate mesh to plates that the tests draw with
 KLayout, with R_sheet = 88 mohm per square and answers by hand.
 
-.. list-table:: Tests of the plate mesh
+.. list-table:: Tests of the plate mesh, in ``tests/test_slotcap_mesh.py``
    :header-rows: 1
-   :widths: 50 50
+   :widths: 30 30 40
 
-   * - Case
-     - Must give
-   * - 20 um by 10 um Metal3 plate fed along its left edge, over a Metal4 ground plane
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_plate_over_ground_is_a_third``
+     - a 20 um by 10 um Metal3 plate fed along its left edge, over a Metal4 ground plane
        wholly under the MINUS pin, 1 pF between the ports
      - Re(Z) at 1 GHz within 1% of R_sheet L/(3 W) = 58.67 mohm, far below the RC corner
-       near 900 GHz
-   * - the same plate with MINUS on its right edge and no capacitance
-     - R_sheet L/W = 0.176 ohm within 0.01%
-   * - either plate with a cut 1 um wide across 80% of its width, half way along
-     - more than 1.1 times the R of the plate without the cut
-   * - four Via3 cuts between plates under PLUS and MINUS, two of them in one grid cell
+       near 900 GHz. It reads 58.685 mohm.
+   * - ``test_plate_shorted_at_the_far_edge``
+     - the same plate with MINUS on its right edge and no capacitance
+     - R_sheet L/W = 0.176 ohm within 0.01%. It reads 0.17600 ohm.
+   * - ``test_cut_raises_r``
+     - either plate with a cut 1 um wide across 80% of its width, half way along
+     - more than 1.1 times the R without the cut. They read 102.9 mohm and 0.3545 ohm.
+   * - ``test_vias_in_parallel``
+     - four Via3 cuts between plates under PLUS and MINUS, two of them in one grid cell
      - 9 ohm/4 within 0.01%
-   * - the mesh row against estimates at 1/1.2501, 1/1.2499, 1/0.7499 and 1/0.7501 of the
+   * - ``test_mesh_row_at_the_tolerance``
+     - the mesh row against estimates at 1/1.2501, 1/1.2499, 1/0.7499 and 1/0.7501 of the
        ground-plane plate's R
      - a miss at 1.2501 and 0.7499, a pass at 1.2499 and 0.7501
-   * - the reference instance drawn by Magic, with the capacitor-only netlist
+   * - ``test_drawn_slotcap_against_the_estimate``
+     - the reference instance drawn by Magic, with the capacitor-only netlist
      - 80 cuts in each via column, 2 x 601.5 um2 of facing area, R within 25% of the
        estimate
-   * - the same with RVIA doubled
+   * - ``test_drawn_slotcap_via_part``
+     - the same with RVIA doubled
      - R higher by the estimate's via part, 2 x 9 ohm/80/4, within 5%
-   * - the two-plate variant drawn by Magic
+   * - ``test_two_plates_against_the_estimate``
+     - the two-plate variant drawn by Magic
      - R within 25% of its estimate
-
-The ground-plane plate reads 58.685 mohm, the shorted plate 0.17600 ohm, and the cut
-raises them to 102.9 mohm and 0.3545 ohm. Broken inputs must each raise an error that names
-the fault: the reference instance without its Via4 cuts, without Metal5, without the MINUS
-label or without the PLUS pin shape, a Via3 cut in a slot, a missing or garbled GDS, a GDS
-without the cell, a plate layer missing from the GDS, and a netlist that lacks the cell,
-cannot be read, holds a value that is no number or a line cut short, has no capacitor
-between the ports or has a resistor on a port. So must a capacitor between ports that the
-mesh finds on one conductor.
+   * - ``test_damaged_slotcap_fails`` and five more
+     - the reference instance without its Via4 cuts, without Metal5, without the MINUS label
+       or without the PLUS pin shape, a Via3 cut in a slot, a missing or garbled GDS, a GDS
+       without the cell or a plate layer, a netlist that lacks the cell, cannot be read,
+       holds a value that is no number or a line cut short, has no capacitor between the
+       ports or a resistor on a port, and a capacitor between ports that the mesh finds on
+       one conductor
+     - an error that names the fault
 
 Noise breakdown
 ---------------
@@ -609,7 +578,8 @@ corners of the highest noise figure. ``make noise-breakdown`` runs
 ``build/extracted/lna.spice``, and then the analysis, which writes
 ``doc/reports/noise_breakdown.txt``. Unlike the other analyses it writes no deck of its
 own. It reads the runs that signoff leaves in ``build/sim/noise_breakdown/``, one ngspice
-thread each.
+thread each. It compares no figure with a hand value, and checks its sums against
+ngspice's own totals instead.
 
 Measurement
 ~~~~~~~~~~~
@@ -629,33 +599,25 @@ variable's name and ``_`` is a component. Every other ``onoise_`` name except
 in ``.subckt lna`` of ``cells.spice``, and that instance's line sets the group. A net is
 named by the part of the node before ``__``, so ``dp__a_n4605_1460t2`` lies on dp.
 
-.. list-table:: Device groups
-   :header-rows: 1
-   :widths: 22 78
+.. table:: Device groups
 
-   * - Group
-     - Elements of ``.subckt lna``
-   * - MN
-     - every ``sg13_lv_nmos``, the dummies included
-   * - MP
-     - every ``sg13_lv_pmos`` without a terminal on IBIAS or mrmid, the dummies included
-   * - mirror
-     - every ``sg13_lv_pmos`` with a terminal on IBIAS or mrmid
-   * - RF
-     - ``rppd`` between an input net (INP, INN) and a drain net (dp, dn)
-   * - RS
-     - ``rppd`` with a terminal on OUTP or OUTN
-   * - RB
-     - ``rhigh``
-   * - CC
-     - ``cap_cmim`` with a terminal on pgate1 or pgate2, noisy through the series resistor
-       of the kit's model
-   * - CN
-     - ``cap_cmim`` between an input net and a drain net
-   * - wiring resistance
-     - the extracted ``Rw`` resistors
-   * - signoff's float ties
-     - the ``Rfloat`` resistors of 1e15 ohm that signoff ties floating nets with
+   ====================  =======================================================================
+   Group                 Elements of ``.subckt lna``
+   ====================  =======================================================================
+   MN                    every ``sg13_lv_nmos``, the dummies included
+   MP                    every ``sg13_lv_pmos`` without a terminal on IBIAS or mrmid, the
+                         dummies included
+   mirror                every ``sg13_lv_pmos`` with a terminal on IBIAS or mrmid
+   RF                    ``rppd`` between an input net (INP, INN) and a drain net (dp, dn)
+   RS                    ``rppd`` with a terminal on OUTP or OUTN
+   RB                    ``rhigh``
+   CC                    ``cap_cmim`` with a terminal on pgate1 or pgate2, noisy through the
+                         series resistor of the kit's model
+   CN                    ``cap_cmim`` between an input net and a drain net
+   wiring resistance     the extracted ``Rw`` resistors
+   signoff's float ties  the ``Rfloat`` resistors of 1e15 ohm that signoff ties floating nets
+                         with
+   ====================  =======================================================================
 
 The bench's source resistors are noiseless (``noisy=0``), so the source has no vector of its
 own. Its output noise density squared is 4 k T0 R (onoise/inoise)^2 with T0 = 290 K and
@@ -682,36 +644,55 @@ Results
    :caption: ``doc/reports/noise_breakdown.txt``, from ``make noise-breakdown``
 
 At both corners the source makes about two fifths of the output noise. Of the LNA's own
-noise, the PMOS transconductors MP and the input devices MN make the largest parts, followed
-by the feedback resistors RF. The extracted wiring resistors together add about a third of
-RF's share, and RS about half of that again. The mirror, CC, CN and signoff's float ties
-add less than 0.01% each, so they cost no noise figure that the report resolves. From
-slow_hot to slow_hot_fast_passives, RF's share rises with the bcs sheet resistance while
-those of MN and MP fall. ``doc/lna.rst`` uses these shares to choose RF.
+noise, the PMOS transconductors MP and the input devices MN make the largest parts,
+followed by the feedback resistors RF. The extracted wiring resistors together add about a
+third of RF's share, and RS about half of that again. The mirror, CC, CN and signoff's
+float ties add less than 0.01% each, so they cost no noise figure that the report
+resolves. From slow_hot to slow_hot_fast_passives, RF's share rises with the bcs sheet
+resistance while those of MN and MP fall. :doc:`lna` uses these shares to choose RF.
 
 Tests
 ~~~~~
 
-``tests/test_noise_breakdown.py`` holds the analysis to a hand-written run in
-``tests/cases/``, a small ``.subckt lna`` with one or two devices of each group, its raw
-file and its log. The shares must equal the hand values, 40% for the source and the groups'
-squares over 6.25/0.6 for the rest. A device total raised or lowered so that the squares
-sum to 1.0101 or 0.9899 times onoise squared must miss, and to 1.0099 or 0.9901 times must
-pass. The same holds for a bench nf_db 0.0101 dB above or below the breakdown's, against
-0.0099 dB. With two corners, a miss at either is named in the verdict. A device total left
-out, a total without components, a value that is no number or not finite, a total listed
-twice, a contribution outside xdut or of no element, a missing ``onoise_spectrum``, a zero
-``inoise_spectrum`` and a point at another frequency must each end in exit code 2. So must
-an element that fits no group (an ``rppd`` from an input to VSS, a ``cap_cmim`` from OUTP to
-VSS, an ``sg13_hv_nmos``, an ``rsil`` and a resistor named neither ``Rw`` nor ``Rfloat``),
-a missing or garbled raw file, log or netlist, and a netlist other than ``cells.spice``.
+.. list-table:: Tests of the noise breakdown, in ``tests/test_noise_breakdown.py``
+   :header-rows: 1
+   :widths: 30 30 40
 
-Two tests run ngspice on resistor networks. ``tests/cases/noise_breakdown_hand.spice``
-drives two dividers, 200 and 100 ohm on one side and 300 and 400 ohm on the other, from a
-noiseless 100 ohm differential source at 27 C. Each resistor's contribution must lie within
-1% of 4 k T R times the square of its divider's transfer, and the source's share and the
-noise figure within 1% and 0.01 dB of the hand values. The second test runs the bench's own
-deck ``build/benches/tb_noise_parts.spice`` on the same network, and the breakdown's noise
-figure must lie within 0.01 dB of the ``nf_db`` that the deck prints. With the source's part
-doubled or halved, with onoise and inoise swapped in it, or with the output noise doubled,
-the noise figure moves by more than 0.01 dB, so the comparison catches each of these.
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_case_shares_by_hand``
+     - a hand-written run in ``tests/cases/``, a small ``.subckt lna`` with one or two
+       devices of each group, its raw file and its log
+     - shares equal to the hand values, 40% for the source and the groups' squares over
+       6.25/0.6 for the rest
+   * - ``test_sum_just_past_the_limit_misses``, ``test_sum_just_inside_the_limit_passes``
+     - a device total raised or lowered so that the squares sum to 1.0101, 0.9899, 1.0099 or
+       0.9901 times onoise squared
+     - a miss at 1.0101 and 0.9899, a pass at 1.0099 and 0.9901
+   * - ``test_noise_figure_against_the_bench``
+     - a bench nf_db 0.0101 dB or 0.0099 dB above or below the breakdown's
+     - a miss at 0.0101 dB and a pass at 0.0099 dB
+   * - ``test_miss_at_either_corner_is_named``
+     - two corners with a miss at either
+     - the verdict names the corner
+   * - ``test_missing_or_unparsed_contribution_fails`` and seven more
+     - a device total left out, a total without components, a value that is no number or not
+       finite, a total listed twice, a contribution outside xdut or of no element, no
+       ``onoise_spectrum``, a zero ``inoise_spectrum``, a point at another frequency, a
+       missing or garbled raw file, log or netlist, and a netlist other than ``cells.spice``
+     - exit code 2
+   * - ``test_device_that_fits_no_group_fails``, ``test_resistor_of_no_known_name_fails``
+     - an ``rppd`` from an input to VSS, a ``cap_cmim`` from OUTP to VSS, an
+       ``sg13_hv_nmos``, an ``rsil`` and a resistor named neither ``Rw`` nor ``Rfloat``
+     - exit code 2
+   * - ``test_hand_network``
+     - ``tests/cases/noise_breakdown_hand.spice``, dividers of 200 and 100 ohm and of 300
+       and 400 ohm behind a noiseless 100 ohm differential source at 27 C, run in ngspice
+     - each resistor's part within 1% of 4 k T R times the square of its divider's transfer,
+       and the source's share and the noise figure within 1% and 0.01 dB of the hand values
+   * - ``test_noise_figure_against_the_bench_at_one_point``
+     - the bench's own deck ``build/benches/tb_noise_parts.spice`` on the same network
+     - the breakdown's noise figure within 0.01 dB of the deck's ``nf_db``. With the
+       source's part doubled or halved, onoise and inoise swapped in it, or the output noise
+       doubled, it moves by more than 0.01 dB.

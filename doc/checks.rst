@@ -5,52 +5,59 @@ signoff judges drc, lvs and extraction. Where a fault in a primitive would pass 
 project has a check of its own. Each check is a Python module in ``checks/``, run from the
 repository root as ``python3 -m checks.NAME`` through its make target, and CI runs every
 target. The checks that read a GDS run in KLayout's Python and join the kit's conducting
-layers and vias into nets with ``lomprim/layout_nets.py``. The branch match reads signoff's
-extracted netlist with ``lomprim/spice_netlist.py``. Each check prints one line for each
-finding and a last verdict line. It exits with 0 on a pass, with 1 on a finding and with 2
-when it cannot judge its input, so an input it could not read never passes.
+layers and vias into nets with ``lomprim/layout_nets.py``. The branch match and the wiring
+budget read signoff's extracted netlists with ``lomprim/spice_netlist.py``. Each check
+prints one line for each finding and a last verdict line. It exits with 0 on a pass, with
+1 on a finding and with 2 when it cannot judge its input, so an input it could not read
+never passes.
+
+.. table:: Checks and their make targets
+
+   =================  =================  =======================================================
+   Module             Make target        Cells
+   =================  =================  =======================================================
+   ``shield_check``   ``shield-check``   lomprim_shield and lomprim_shield_vss, with their
+                                         parameter files
+   ``slotcap_nets``   ``slotcap-check``  lomprim_slotcap
+   ``ring_check``     ``ring-check``     the five MOS reference instances and lomprim_diffpair
+   ``gate_contacts``  ``gate-contacts``  the same six, with their parameter files
+   ``pair_pattern``   ``pair-pattern``   lomprim_diffpair, with its parameter file
+   ``branch_match``   ``branch-match``   lomprim_neutcap, extracted
+   ``wiring_budget``  ``wiring-budget``  the LNA and its device cells, extracted
+   ``antenna``        ``antenna-check``  every reference instance and the LNA
+   =================  =================  =======================================================
+
+The parameter files are ``build/gds/CELL.params.json``, which ``checks/reference_params.tcl``
+writes from the reference instance's entry in ``layout/reference.tcl`` with the parameters
+that the generator resolves. It and the analyses' two parameter exporters share one
+skeleton, ``lomprim::export`` in ``layout/lomprim_lib.tcl``. Each fault of the tables below is a ``[[fault]]`` of
+``signoff/lna.toml``. ``signoff run signoff/lna.toml --only faults`` applies its patch from
+``tests/faults/`` to a copy of the project, and the check must fail there with the line
+given.
 
 Shield check
 ------------
 
 LVS cannot see a fault in a shield. A floating strip that touches a signal only makes that
 signal's net larger, and a tied strip that is cut off becomes one more floating net.
-``checks/shield_check.py`` therefore checks every shield against its parameters.
-
-The check reads a GDS and the shield's parameter file, a flat JSON object with the cell
-name, the layer and the generator's parameters. ``make shield-check`` writes that file as
-``build/gds/CELL.params.json`` from the reference instance's entry in
-``layout/reference.tcl`` with ``checks/reference_params.tcl``, and checks both shield reference
-instances. The check works out where each strip must be from the parameters alone, without
-the generator's code. It joins Activ, GatPoly, Cont, every metal and every via into nets
-and names each net by the labels on it.
+``checks/shield_check.py`` therefore works out from the parameters alone, without the
+generator's code, where each strip must be. It joins Activ, GatPoly, Cont, every metal and
+every via into nets and names each net by the labels on it.
 
 It reports a strip that is missing or cut. In a floating shield it also reports a strip
 that is merged with another strip, touched by other Metal1, or reached by a contact or via,
 and names the net's labels. In a tied shield it reports a strip whose metal is not all on
 the net labelled VSS, a cell with no VSS label, and a VSS net that carries another label.
 A missing or unreadable GDS or parameter file, a GDS without the named cell or a parameter
-out of its type or range ends in an ``ERROR`` line and exit code 2.
-
-``make shield-check`` prints the following on the two reference instances.
+out of its type or range ends in an ``ERROR`` line and exit code 2. ``make shield-check``
+prints the following on the two reference instances.
 
 .. code-block:: text
 
    shield_check: PASS lomprim_shield, 10 strips floating
    shield_check: PASS lomprim_shield_vss, 20 strips tied to VSS
 
-``tests/test_shield_check.py`` builds a floating and a tied shield with Magic from
-``tests/cases/generator_cell.tcl`` and damages copies of them with ``klayout.db``. The check
-must pass the clean shields and a route over the floating one. It must find a missing
-strip, a strip shorted to the route SIG, two merged strips, a strip touched by Metal1 or
-contacted to poly, a tied strip cut off from the rail, a tied shield without its VSS label
-and VSS joined to SIG. It must end in an error on a missing, empty or garbled GDS, on a GDS
-without the cell, and on a missing or garbled parameter file. The test also builds both
-reference instances and checks them.
-
-Two faults plant a damaged shield in a copy of the project. In
-``signoff run signoff/lna.toml --only faults`` the shield check fails on each with the
-line below. Both damaged layouts still pass drc, and lvs in a configuration of kind
+Both damaged layouts of the faults still pass drc, and lvs in a configuration of kind
 ``cells``, so only the shield check finds them.
 
 .. list-table:: Shield faults
@@ -66,8 +73,32 @@ line below. Both damaged layouts still pass drc, and lvs in a configuration of k
    * - shield_strip_shorted
      - the fifth strip joined to SIG by a Via1, Metal2 and Via2 stack where the route
        crosses it
-     - ``strip 5 of 10 at (0, 2.4; 12, 2.7) um is connected where it must float``,
-       followed by the layers its net reaches and the label SIG
+     - ``strip 5 of 10 at (0, 2.4; 12, 2.7) um is connected where it must float``, followed
+       by the layers its net reaches and the label SIG
+
+.. list-table:: Tests of the shield check, in ``tests/test_shield_check.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_clean_shield_passes``, ``test_route_over_floating_shield_passes``,
+       ``test_reference_instances_pass``
+     - a floating and a tied shield built with Magic from
+       ``tests/cases/generator_cell.tcl``, a route over the floating one, and both reference
+       instances
+     - pass
+   * - ``test_missing_strip`` and seven more
+     - copies damaged with ``klayout.db``, with a missing strip, a strip shorted to the
+       route SIG, two merged strips, a strip touched by Metal1 or contacted to poly, a tied
+       strip cut off from the rail, a tied shield without its VSS label, and VSS joined to
+       SIG
+     - a finding that names the strip or the label
+   * - ``test_missing_gds`` and four more
+     - a missing, empty or garbled GDS, a GDS without the cell, and a missing or garbled
+       parameter file
+     - an ``ERROR`` line and exit code 2
 
 Slotted capacitor net check
 ---------------------------
@@ -77,26 +108,16 @@ matches no device and two ports. A short between PLUS and MINUS fails there, but
 plate cut off from PLUS passes, because a floating plate is only a net with no device.
 ``checks/slotcap_nets.py`` stands in for lvs. It reads the GDS and fails unless PLUS and
 MINUS are two separate labelled nets, every piece of Metal3 to Metal5 belongs to one of
-them, MINUS holds only Metal4, and every Metal1 net is a floating strip.
-``make slotcap-check`` runs it on ``build/gds/lomprim_slotcap.gds`` and prints the
-following.
+them, MINUS holds only Metal4, and every Metal1 net is a floating strip. A missing or
+unreadable GDS, or a wrong number of arguments, ends in an ``ERROR`` line with exit code 2.
+``make slotcap-check`` prints the following.
 
 .. code-block:: text
 
    slotcap_nets: PASS lomprim_slotcap: PLUS on metal3 metal4 metal5, MINUS on metal4, 63 floating strips
 
-A missing or unreadable GDS ends in an ``ERROR`` line with exit code 2, as does a wrong
-number of arguments.
-
-``tests/test_slotcap.py`` damages copies of the reference instance with ``klayout.db``. The
-check must fail a short between the plates, a cut-off Metal5 plate, a strip tied to PLUS
-and a missing MINUS label, and it must fail on a missing and a garbled GDS. The test also
-passes the two-plate variant.
-
-Two faults plant the first two in the generator. In
-``signoff run signoff/lna.toml --only faults`` the check fails on each with the line below.
-Both damaged layouts pass drc. In a configuration of kind ``cells`` lvs fails the short and
-passes the cut-off plate.
+Both damaged layouts of the faults pass drc. In a configuration of kind ``cells`` lvs fails
+the short and passes the cut-off plate.
 
 .. list-table:: Slotted capacitor faults
    :header-rows: 1
@@ -112,20 +133,34 @@ passes the cut-off plate.
      - one Via3 between the Metal3 and Metal4 plates
      - ``PLUS and MINUS are one net``
 
+.. list-table:: Tests of the net check, in ``tests/test_slotcap.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_reference_nets``, ``test_two_plates_nets``
+     - the reference instance and the two-plate variant
+     - pass
+   * - ``test_short_fails``, ``test_open_plate_fails``, ``test_tied_strip_fails``,
+       ``test_missing_label_fails``
+     - copies damaged with ``klayout.db``, with a short between the plates, a cut-off Metal5
+       plate, a strip tied to PLUS, and a missing MINUS label
+     - the finding that names the damage
+   * - ``test_missing_gds_fails``, ``test_garbled_gds_fails``
+     - a missing and a garbled GDS
+     - exit code 2
+
 Guard ring closure
 ------------------
 
-Every MOS and pair reference instance sits in a guard ring of tap diffusion, a contact stripe and
-Metal1. A ring with one side missing still ties the body to its rail through the other three sides,
-so drc and lvs pass it. We check that each part of the ring forms a closed loop and that every gate
-(GatPoly over Activ) of the cell lies inside that loop. ``make ring-check`` runs
-``python3 -m checks.ring_check`` on lomprim_nmos16, lomprim_nmos16_1end, lomprim_pmos16,
-lomprim_nmos4, lomprim_nmos200 and lomprim_diffpair.
-
-A p ring is found as Activ with pSD outside NWell, and an n ring as Activ inside NWell without pSD.
-Neighbouring contacts count as one stripe when they are no more than 0.5 um apart, so a single
-missing contact opens the stripe as well. The planted fault ``guard_ring_open_side`` leaves out one
-side of every ring and must be caught.
+Every MOS and pair reference instance sits in a guard ring of tap diffusion, a contact
+stripe and Metal1. A ring with one side missing still ties the body to its rail through the
+other three sides, so drc and lvs pass it. ``checks/ring_check.py`` checks that each part
+of the ring forms a closed loop and that every gate (GatPoly over Activ) of the cell lies
+inside that loop. Neighbouring contacts count as one stripe when they are no more than
+0.5 um apart, so a single missing contact opens the stripe as well.
 
 .. list-table:: What ``make ring-check`` judges
    :header-rows: 1
@@ -146,24 +181,56 @@ side of every ring and must be caught.
      - one GDS with one top cell
      - a tap and at least one gate, or exit 2
 
-Nested rings are judged together, so an open inner ring inside a closed outer one would pass.
-No cell has nested rings yet.
+Nested rings are judged together, so an open inner ring inside a closed outer one would
+pass. None of the cells that the check runs on has nested rings.
+
+.. list-table:: Guard ring fault
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Fault
+     - Damage
+     - Line of ``make ring-check``
+   * - guard_ring_open_side
+     - the right side of every ring left out, in tap, contact stripe and Metal1
+     - ``ring_check: lomprim_nmos16 MISS: p ring not closed in tap, contact stripe and
+       metal1``
+
+.. list-table:: Tests of the ring check, in ``tests/test_ring_check.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_reference_rings_pass``
+     - the six cells as Magic builds them
+     - pass on each, with its gates counted
+   * - ``test_side_removed``, ``test_well_ring_side_removed``
+     - one side of the tap, the contact stripe, Metal1 or all three removed, on a p ring and
+       on an n ring
+     - a miss that names each open part
+   * - ``test_contact_gap_limit``
+     - a contact of the stripe removed, so that its neighbours lie 0.50 um or 0.505 um apart
+     - a pass at 0.50 um and a miss of the contact stripe at 0.505 um
+   * - ``test_gate_outside_ring``
+     - a gate drawn outside the ring
+     - a miss
+   * - ``test_missing_gds`` and four more
+     - a missing, empty or garbled GDS, a cell without a ring or without a gate, and a wrong
+       command line
+     - exit code 2
 
 Gate contacts
 -------------
 
 A finger that has lost one of its two gate contacts passes drc and lvs, and moves the gate
-analysis by only 1.4% when one contact of 32 is missing. We count the poly contacts of every
-finger against the parameters that the generator resolves for each reference instance, which
-``checks/reference_params.tcl`` writes. Each piece of GatPoly over Activ is one finger. A finger
-whose poly reaches the gate label is a gate finger, and one whose poly reaches S is a dummy,
-since the generator ties dummies to the source bus.
-
-``make gate-contacts`` runs ``python3 -m checks.gate_contacts`` on the five MOS reference
-instances and lomprim_diffpair. It prints a line for each cell with its fingers, dummies and
-contacted ends, and a line for each finger that misses, with its index and x position. The
-planted fault ``gate_contact_missing`` removes the top contact of the sixth finger of
-lomprim_nmos16, and the check names that finger.
+analysis by only 1.4% when one contact of 32 is missing. ``checks/gate_contacts.py``
+counts the poly contacts of every finger against the cell's parameter file. Each piece of
+GatPoly over Activ is one finger. A finger whose poly reaches the gate label is a gate
+finger, and one whose poly reaches S is a dummy, since the generator ties dummies to the
+source bus. The check prints a line for each cell with its fingers, dummies and contacted
+ends, and a line for each finger that misses, with its index and x position.
 
 .. list-table:: What ``make gate-contacts`` judges
    :header-rows: 1
@@ -177,28 +244,61 @@ lomprim_nmos16, and the check names that finger.
    * - Poly contacts of a two-ended finger
      - at least one above and one below its channel
    * - Poly contacts of a one-ended finger
-     - at the top in the first row and at the bottom in each mirrored row, none at the other end
+     - at the top in the first row and at the bottom in each mirrored row, none at the other
+       end
    * - Poly across Activ that reaches neither a gate nor S
      - none
 
 The check asks for at least one contact at each end. The generator draws one, so a second
 contact lost at the same end would not be seen.
 
+.. list-table:: Gate contact fault
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Fault
+     - Damage
+     - Line of ``make gate-contacts``
+   * - gate_contact_missing
+     - the top contact of the sixth finger of lomprim_nmos16 erased, 31 of 32 left
+     - ``gate_contacts: lomprim_nmos16 G finger 6 of 16 at x = 3.465 um in row 1 has no poly
+       contact at its top end``
+
+.. list-table:: Tests of the gate contact check, in ``tests/test_gate_contacts.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_clean_device_passes``
+     - a 4-finger device with gates at both ends and one with gates at one end, built by
+       Magic
+     - pass, with the fingers, dummies and contacted ends counted
+   * - ``test_missing_contact``, ``test_finger_without_contacts``,
+       ``test_contact_on_joined_poly_counts_for_the_nearest_finger``
+     - one or both contacts of a finger removed, and a contact on poly joined to the next
+       finger
+     - the finger and its open end named
+   * - ``test_layout_against_other_parameters``
+     - the same layouts against parameters with other fingers, dummies or gate ends
+     - the count or the end that differs named
+   * - ``test_missing_gds`` and five more
+     - a missing or garbled GDS, a cell without a finger, a missing or garbled parameter
+       file, and a wrong command line
+     - exit code 2
+
 Differential pair finger order
 ------------------------------
 
-lomprim_diffpair is drawn in units of two fingers around one drain, and its pattern names the
-device of each unit in turn. A pair drawn ABAB where its parameters say ABBA holds the same
-devices and nets, so drc and lvs pass it. ``make pair-pattern`` runs
-``python3 -m checks.pair_pattern`` on the GDS and on the parameters from
-``checks/reference_params.tcl``. The check takes each place where GatPoly crosses Activ as a
-finger, gives it to A or B by the label of its gate net, and counts a finger whose gate is on
-neither GA nor GB as a dummy.
-
-For the common-centroid pattern ABBA we also require the area-weighted centroids of the A and B
-channels to lie within 1% of the widest diffusion row of each other, which is 0.0948 um for the
-reference instance. For ABAB we print the distance without judging it. The planted fault
-``pair_pattern_abab`` makes the generator draw ABAB while the reference table says ABBA.
+lomprim_diffpair is drawn in units of two fingers around one drain, and its pattern names
+the device of each unit in turn. A pair drawn ABAB where its parameters say ABBA holds the
+same devices and nets, so drc and lvs pass it. ``checks/pair_pattern.py`` takes each place
+where GatPoly crosses Activ as a finger, gives it to A or B by the label of its gate net,
+and counts a finger whose gate is on neither GA nor GB as a dummy. For the common-centroid
+pattern ABBA we also require the area-weighted centroids of the A and B channels to lie
+within 1% of the widest diffusion row of each other, which is 0.0948 um for the reference
+instance. For ABAB the check prints the distance without judging it.
 
 .. list-table:: What ``make pair-pattern`` judges
    :header-rows: 1
@@ -206,7 +306,8 @@ reference instance. For ABAB we print the distance without judging it. The plant
    * - Item
      - Passes when
    * - Finger order
-     - each row, left to right, holds the dummies, the pattern's units in turn and the dummies again
+     - each row, left to right, holds the dummies, the pattern's units in turn and the
+       dummies again
    * - Rows
      - as many rows are drawn as the parameters give
    * - Source and drain
@@ -214,10 +315,47 @@ reference instance. For ABAB we print the distance without judging it. The plant
    * - Centroids (ABBA)
      - the A and B centroids lie within the tolerance
    * - Inputs
-     - the GDS and parameter file read, the pattern is known, every gate net is labelled and a
-       finger is found, or exit 2
+     - the GDS and parameter file read, the pattern is known, every gate net is labelled and
+       a finger is found, or exit 2
 
 Dummies are found by their gate alone, and their sources and drains are not checked.
+
+.. list-table:: Pair pattern fault
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Fault
+     - Damage
+     - Line of ``make pair-pattern``
+   * - pair_pattern_abab
+     - lomprim_diffpair drawn ABAB while its parameters say ABBA
+     - ``pair_pattern: row 1 of 1 drawn dAABBAABBAABBAABBd where ABBA calls for
+       dAABBBBAAAABBBBAAd``
+
+.. list-table:: Tests of the pair pattern check, in ``tests/test_pair_pattern.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_reference_passes``, ``test_two_rows_pass``,
+       ``test_abab_drawing_against_abab_passes``
+     - the reference instance, a pair in two rows, and an ABAB pair against ABAB
+     - pass, with the centroids 0.0000 um apart for ABBA and printed unjudged for ABAB
+   * - ``test_abab_drawing_against_abba``, ``test_abba_drawing_against_abab``
+     - each pattern drawn against the other's parameters
+     - the row named as drawn and as called for
+   * - ``test_devices_swapped_end_to_end``, ``test_drains_swapped``
+     - copies with GA, GB, DA and DB relabelled, or DA and DB alone
+     - the order or every finger with the wrong drain named
+   * - ``test_centroid_limit``
+     - centroids 0.0998 um and 0.1002 um apart in a 10 um wide pair
+     - a pass and a miss, either way round
+   * - ``test_missing_gds`` and five more
+     - a missing or garbled GDS, an unlabelled gate, no finger, and a missing or garbled
+       parameter file
+     - exit code 2
 
 Branch match
 ------------
@@ -232,57 +370,61 @@ cannot read the netlist or the kit, when a branch has no unit, or when a unit jo
 nets that are no branch. ``make branch-match`` runs
 ``signoff extract signoff/lna.toml lomprim_neutcap`` and then the check.
 
-.. list-table:: Branches of lomprim_neutcap, from ``make branch-match``
-   :header-rows: 1
-   :widths: 22 16 16 16
+.. table:: Branches of lomprim_neutcap, from ``make branch-match``
 
-   * - Branch
-     - Units (fF)
-     - Wiring (fF)
-     - Total (fF)
-   * - 1, INP to OUTN
-     - 70.298
-     - 5.541
-     - 75.839
-   * - 2, INN to OUTP
-     - 70.298
-     - 5.541
-     - 75.839
+   ==============  ==========  ===========  ==========
+   Branch          Units (fF)  Wiring (fF)  Total (fF)
+   ==============  ==========  ===========  ==========
+   1, INP to OUTN  70.298      5.541        75.839
+   2, INN to OUTP  70.298      5.541        75.839
+   ==============  ==========  ===========  ==========
 
 The two branches agree to the last digit that Magic writes, as the half turn promises, and
 the wiring adds 7.9% to each. The same run gives 2.21 fF from INP to INN, 2.61 fF from OUTN
 to OUTP, 0.62 fF from INP to OUTP and from INN to OUTN, and 1.8 to 2.0 fF from each net to
-the substrate. The LNA's sweep should take the 75.8 fF total, or a smaller ``c`` if CN is
-to stay at 70 fF with its wiring.
+the substrate. The check runs on the reference instance of 70.4 fF per branch. The LNA's
+lna_cn is the same generator at 30 fF per branch, and signoff extracts it with the LNA.
 
-``tests/test_branch_match.py`` holds the check to hand-written netlists in
-``tests/cases/``. Branches 1.005% apart must fail with either branch the larger, and
-branches 0.980% apart must pass. A garbled or truncated netlist, a missing one, one without
-the cell, a unit that joins INP and OUTP, a missing branch and missing kit models must each
-end in an error.
+.. list-table:: Tests of the branch match, in ``tests/test_branch_match.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_kit_formula_and_wiring``
+     - a hand-written netlist in ``tests/cases/`` with equal branches
+     - the kit's formula and the wiring summed as by hand
+   * - ``test_just_past_one_percent_fails``, ``test_just_under_one_percent_passes``
+     - branches 1.005% apart with either branch the larger, and branches 0.980% apart
+     - a fail at 1.005% and a pass at 0.980%
+   * - ``test_unusable_netlist_fails``, ``test_missing_kit_models_fail``,
+       ``test_missing_branch_fails``
+     - a garbled, truncated or missing netlist, one without the cell, a unit that joins INP
+       and OUTP, a missing branch, and missing kit models
+     - an error
 
 Wiring budget
 -------------
 
 ``checks/wiring_budget.py`` holds the routes of the drawn LNA to the wiring allowance of
-the design study, which added 30 fF to ground on each input and 25 fF on each output and
-no coupling from an input to its own output beyond the device cells. The check reads
-signoff's flat extracted netlist of the LNA and the extracted netlists of lna_mn, lna_mp,
-lna_mr and lna_cn that ``make devices`` writes. Nodes joined by wiring resistors, or named
-after a net, count as one net, and VSS, VDD, IBIAS and the substrate count as ground. For
-each judged net the check adds up the extracted capacitors to ground, or to the own side's
-output, and takes off what the cells hold alone on the ports that reach that net. We judge
-the output on the pin net, on the drain net and on both together, because RS of 30.4 ohm
-leaves them nearly one node while the study put its allowance at the pin. The coupling
-allowance of 2 fF is our own choice. Coupling from an input to its own output adds to the
-Cgd of MN that CN cancels, and we have not simulated its effect.
+the LNA's study, which added 30 fF to ground on each input and 25 fF on each output and no
+coupling from an input to its own output beyond the device cells (:doc:`lna`). Both
+allowances come from ``layout/sizes.txt``. A resistor of 1e12 ohm or more is one of
+signoff's ties of a floating net, which it writes at 1e15 ohm, and joins no nets. The check
+reads signoff's flat extracted netlist of the LNA and the extracted netlists of lna_mn,
+lna_mp, lna_mr and lna_cn that ``make devices`` writes. Nodes joined by wiring resistors,
+or named after a net, count as one net, and VSS, VDD, IBIAS and the substrate count as
+ground. For each judged net the check adds up the extracted capacitors to ground, or to the
+own side's output, and takes off what the cells hold alone on the ports that reach that
+net. ``make wiring-budget`` runs ``signoff extract signoff/lna.toml lna`` and then the
+check.
 
-The check prints a table, the worse net of each pair and a verdict. It exits with 1 when
-a net is over its allowance. It exits with 2 on a missing or garbled netlist, on a missing
-cell netlist, when a pin or drain net is missing or holds no capacitor, when two named
-nets are one, when a capacitor reaches a net that is neither named, the substrate nor tied
-off as floating, and when a routing capacitance is below zero by more than 0.01 fF.
-``make wiring-budget`` runs ``signoff extract signoff/lna.toml lna`` and then the check.
+We judge the output on the pin net, on the drain net and on both together, because RS of
+30.4 ohm leaves them nearly one node while the study put its allowance at the pin. The
+coupling allowance of 2 fF is our own choice. Coupling from an input to its own output adds
+to the Cgd of MN that CN cancels. The signoff run simulates the extracted LNA with this
+coupling in place, and no run simulates its effect alone.
 
 .. list-table:: What the wiring budget judges
    :header-rows: 1
@@ -307,9 +449,40 @@ off as floating, and when a routing capacitance is below zero by more than 0.01 
      - an input to its own drain and pin nets
      - 2
 
-The parasitics of RF, RS, CC and RB are not in the four cells, so the check counts them as
+The check prints a table, the worse net of each pair and a verdict, and exits with 1 when a
+net is over its allowance. It exits with 2 on a missing or garbled netlist, on a missing
+cell netlist, when a pin or drain net is missing or holds no capacitor, when two named nets
+are one, when a capacitor reaches a net that is neither named, the substrate nor tied off
+as floating, and when a routing capacitance is below zero by more than 0.01 fF. The
+parasitics of RF, RS, CC and RB are not in the four cells, so the check counts them as
 routing. A route drawn over a cell can move some of that cell's own capacitance from ground
-to the route's net, which reads as less routing than there is.
+to the route's net, which reads as less routing than there is. The figures of the routed
+LNA are in :doc:`lna`, Layout.
+
+.. list-table:: Tests of the wiring budget, in ``tests/test_wiring_budget.py``
+   :header-rows: 1
+   :widths: 32 34 34
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_hand_sums``, ``test_pass_prints_table_and_choice``
+     - a hand-written LNA and device cells in ``tests/cases/`` with known sums
+     - every row equal to its hand sum, and a pass
+   * - ``test_worst_of_each_pair``
+     - one net of a pair raised
+     - the worse net of each pair named
+   * - ``test_just_past_an_allowance_fails``, ``test_just_inside_an_allowance_passes``
+     - each row 0.01 fF over or under its allowance
+     - a fail that names the row over, and a pass
+   * - ``test_negative_routing_fails``, ``test_rounding_inside_tolerance_passes``
+     - routing of -0.011 fF and -0.009 fF
+     - exit code 2, and a pass
+   * - ``test_unusable_lna_netlist_fails`` and four more
+     - a missing port, a pin net without a capacitor, RF written as a wire, an unexpected
+       element, a ground of another name, a missing drain net, a missing or garbled LNA or
+       cell netlist, and a cell with other ports
+     - exit code 2
 
 Antenna rules
 -------------
@@ -319,8 +492,6 @@ the kit's antenna rules. ``checks/antenna.py`` runs them on their own. For each 
 calls the kit's ``run_drc.py`` in ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/`` with
 ``--antenna_only``, which runs ``rule_decks/antenna.drc`` and nothing else, and reads the
 report database of the run. A layout passes when no antenna rule holds a marker.
-``make antenna-check`` runs ``python3 -m checks.antenna`` on the reference instances of
-``make cells`` and on ``build/gds/lna.gds``.
 
 The deck joins GatPoly, Cont, the metals and the vias into nets and divides the area of each
 layer on a net by the area of the gates (GatPoly over Activ) on that net. The metal and via
@@ -362,19 +533,33 @@ the kit's rule values, and a ratio equal to its limit fails.
      - none
 
 Each layout runs in its own emptied folder ``build/antenna/CELL/``, with the name of its GDS
-file as its top cell. The run uses one thread. It is given ``--mp=1`` and ``--density_thr=1``,
-the thread count that ``run_drc.py`` hands to KLayout for every deck, and the deck's log then
-reads "KLayout will use 1 thread(s)". We run the deck flat (``--run_mode=flat``). In the kit's
-default deep mode a violation in a subcell that is placed several times gives one marker in
-the subcell, while the flat run gives one marker in the top cell for each gate. On the LNA both
-modes took about 4 s.
+file as its top cell. A run writes ``CELL_CELL_antenna.lyrdb``, the deck's log
+``CELL_CELL_antenna.log`` and its own log ``drc_run_TIME.log``, and the check keeps the
+run's output in ``run.log``. The report lists all 31 antenna rules as categories whether or
+not they hold a marker, so a report without markers is a clean run only when it lists them.
+``run_drc.py`` exits with 1 on violations and on a failed run alike, so the check holds the
+report, the exit code and the log to each other.
 
-A run writes ``CELL_CELL_antenna.lyrdb``, the deck's log ``CELL_CELL_antenna.log`` and its own
-log ``drc_run_TIME.log``, and the check keeps the run's output in ``run.log``. The report lists
-all 31 antenna rules as categories whether or not they hold a marker, so a report without
-markers is a clean run only when it lists them. ``run_drc.py`` exits with 1 on violations and
-on a failed run alike, so the exit code alone does not tell them apart. The check therefore
-holds the report, the exit code and the log to each other, as the table shows.
+.. list-table:: Run settings of ``make antenna-check``
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - threads
+     - one, with ``--mp=1`` and ``--density_thr=1``, the thread count that ``run_drc.py``
+       hands to KLayout for every deck. The deck's log reads "KLayout will use 1 thread(s)".
+   * - mode
+     - flat (``--run_mode=flat``). In the kit's default deep mode a violation in a subcell
+       placed several times gives one marker in the subcell, and the flat run gives one
+       marker in the top cell for each gate. On the LNA both modes took about 4 s.
+   * - processor time limit
+     - 300 s for each process of the run, set with ``prlimit``, over 50 times the longest
+       run of 5.4 s. Other jobs on the machine do not eat into it.
+   * - wall clock limit
+     - 3000 s. It catches only a run that waits, and ends the run's whole process group.
+   * - start of a run
+     - about 2.5 s to start KLayout and read the deck
 
 .. list-table:: What ``make antenna-check`` judges
    :header-rows: 1
@@ -383,107 +568,83 @@ holds the report, the exit code and the log to each other, as the table shows.
    * - Item
      - Passes when
    * - Markers
-     - no rule holds a marker, or no more than ``LISTED`` in the module accepts for the cell and
-       rule
+     - no rule holds a marker, or no more than ``LISTED`` in the module accepts for the cell
+       and rule
    * - Report
-     - the run folder holds one report, written by ``antenna.drc`` on the cell, listing the 31
-       antenna rules and no other rule, with every marker in a listed rule and in the top cell
+     - the run folder holds one report, written by ``antenna.drc`` on the cell, listing the
+       31 antenna rules and no other rule, with every marker in a listed rule and in the top
+       cell
    * - Run
-     - it exits with 0 and the report holds no marker, or with 1 and the report holds markers,
-       and its output says that the antenna checks ran to completion
+     - it exits with 0 and the report holds no marker, or with 1 and the report holds
+       markers, and its output says that the antenna checks ran to completion
    * - Tools and input
-     - ``$PDK_ROOT``, ``run_drc.py``, ``klayout`` and ``prlimit`` are found, and the GDS reads
-       and holds a cell of its file's name
+     - ``$PDK_ROOT``, ``run_drc.py``, ``klayout`` and ``prlimit`` are found, and the GDS
+       reads and holds a cell of its file's name
    * - Time
-     - the run stays within 300 s of processor time, and 3000 s on the wall clock
+     - the run stays within the processor time and wall clock limits
 
-Anything but a pass or a marker ends in an ``ERROR`` line and exit code 2. KLayout's DRC has no
-step count we could bound, so the time limit is the processor time of each process of the run,
-set with ``prlimit``, which other jobs on the machine do not eat into. It is over 50 times the
-longest run, which took 5.4 s. The wall clock limit, ten times as long, catches only a run that
-waits, and ends the run's whole process group. ``LISTED`` is empty. A violation that cannot be
-fixed at once goes there with its cell, rule, count and reason, and more markers than listed
-still fail.
+Anything but a pass or a marker ends in an ``ERROR`` line and exit code 2. ``LISTED`` is
+empty. A violation that cannot be fixed at once goes there with its cell, rule, count and
+reason, and more markers than listed still fail.
 
-The check prints a line for each cell with its gates, its markers by rule and the time of its
-run, and for a failing cell up to ten places with the rules that fail there. The gates are the
-pieces of GatPoly over Activ, dummies included. A cell without a gate can only fail Ant.h and
-Ant.i, which need drawn diodes, so the shields and capacitors pass because they hold neither
-gates nor diodes. The layouts are judged as drawn. A net of the LNA that reaches a pad
-or a route outside the LNA gains metal there, which this check does not see. The check reports
-no margin, since the deck writes a ratio only for a net that fails.
+The check prints a line for each cell with its gates, its markers by rule and the time of
+its run, and for a failing cell up to ten places with the rules that fail there. The gates
+are the pieces of GatPoly over Activ, dummies included. A cell without a gate can only fail
+Ant.h and Ant.i, which need drawn diodes, so the shields and capacitors pass because they
+hold neither gates nor diodes. The layouts are judged as drawn. A net of the LNA that
+reaches a pad or a route outside the LNA gains metal there, which this check does not see.
+The check reports no margin, since the deck writes a ratio only for a net that fails.
 
-``tests/test_antenna.py`` draws MOS gates with ``klayout.db`` and runs the kit's deck on them. A
-gate of 1 um by 1 um without a diode, with a Metal1 route of 200.2 um², must fail Ant.b from
-Metal1 to TopMetal2 once each, and the same gate with a route of 199.8 um² must pass. Reports
-written by hand in ``tests/cases/`` hold two markers of Ant.b_Metal1 and one of Ant.d_Via1, listed
-in both orders, and must give both counts. A missing, empty, garbled or truncated report, one
-without the antenna rules, one that misses Ant.i, one on another cell and one from the main deck
-must each end in an error. With the run replaced in the test, exit code 1 with a clean report,
-0 with markers, 0 without the completion line, and 1 with markers but a traceback in place of
-the completion line must each end in an error. A run that exits with 1 and writes no report, a
-run of 5000 gates at a limit of 1 s of processor time, a missing ``run_drc.py``, an unset
-``$PDK_ROOT``, no ``klayout`` on the path, and a missing or garbled GDS or one without its cell
-must end in an error too. Two markers must pass where ``LISTED`` accepts two and fail where it
-accepts one. The wall clock limit and a missing ``prlimit`` have no test, and the test does not
-run the reference instances.
+.. table:: Antenna rules on the project's layouts, from ``make antenna-check``
 
-``make antenna-check`` gives the following on the project's layouts. Each run takes about 2.5 s
-to start KLayout and read the deck.
+   ===================  =====  ===================  =======
+   Cell                 Gates  Markers in 31 rules  Run (s)
+   ===================  =====  ===================  =======
+   lomprim_nmos16       18     0                    3.5
+   lomprim_nmos16_1end  18     0                    3.0
+   lomprim_pmos16       18     0                    4.0
+   lomprim_nmos4        6      0                    3.9
+   lomprim_nmos200      210    0                    3.8
+   lomprim_shield       0      0                    2.9
+   lomprim_shield_vss   0      0                    2.8
+   lomprim_slotcap      0      0                    2.9
+   lomprim_cmim_ref     0      0                    2.5
+   lomprim_neutcap      0      0                    2.6
+   lomprim_diffpair     18     0                    2.9
+   lna                  638    0                    3.3
+   ===================  =====  ===================  =======
 
-.. list-table:: Antenna rules on the project's layouts, from ``make antenna-check``
+.. list-table:: Tests of the antenna check, in ``tests/test_antenna.py``
    :header-rows: 1
-   :widths: 30 14 24 14
+   :widths: 32 34 34
 
-   * - Cell
-     - Gates
-     - Markers in 31 rules
-     - Run (s)
-   * - lomprim_nmos16
-     - 18
-     - 0
-     - 3.5
-   * - lomprim_nmos16_1end
-     - 18
-     - 0
-     - 3.0
-   * - lomprim_pmos16
-     - 18
-     - 0
-     - 4.0
-   * - lomprim_nmos4
-     - 6
-     - 0
-     - 3.9
-   * - lomprim_nmos200
-     - 210
-     - 0
-     - 3.8
-   * - lomprim_shield
-     - 0
-     - 0
-     - 2.9
-   * - lomprim_shield_vss
-     - 0
-     - 0
-     - 2.8
-   * - lomprim_slotcap
-     - 0
-     - 0
-     - 2.9
-   * - lomprim_cmim_ref
-     - 0
-     - 0
-     - 2.5
-   * - lomprim_neutcap
-     - 0
-     - 0
-     - 2.6
-   * - lomprim_diffpair
-     - 18
-     - 0
-     - 2.9
-   * - lna
-     - 638
-     - 0
-     - 3.3
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_long_route_fails``, ``test_short_route_passes``
+     - a 1 um by 1 um gate without a diode drawn with ``klayout.db``, with a Metal1 route of
+       200.2 um² or 199.8 um², run through the kit's deck
+     - Ant.b from Metal1 to TopMetal2 failing once each, and a pass
+   * - ``test_two_rules``, ``test_clean_report``
+     - reports written by hand in ``tests/cases/`` with two markers of Ant.b_Metal1 and one
+       of Ant.d_Via1 in both orders, and a clean report
+     - both counts, and no marker
+   * - ``test_listed``
+     - two markers where ``LISTED`` accepts two or one
+     - a pass and a fail
+   * - ``test_unreadable_report``
+     - a missing, empty, garbled or truncated report, one without the antenna rules, one
+       that misses Ant.i, one on another cell and one from the main deck
+     - an error
+   * - ``test_exit_code_and_report``
+     - the run replaced, exiting with 1 and a clean report, 0 with markers, 0 without the
+       completion line, and 1 with markers but a traceback in its place
+     - an error
+   * - ``test_run_exits_non_zero``, ``test_time_out``, ``test_missing_tool`` and four more
+     - a run that exits with 1 and writes no report, 5000 gates at a limit of 1 s of
+       processor time, a missing ``run_drc.py``, an unset ``$PDK_ROOT``, no ``klayout``, and
+       a missing or garbled GDS or one without its cell
+     - an error
+
+The wall clock limit and a missing ``prlimit`` have no test, and the test does not run the
+reference instances.

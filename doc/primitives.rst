@@ -633,7 +633,7 @@ Reference instance
 ~~~~~~~~~~~~~~~~~~
 
 The reference instance has ``c 70.4`` and 4 units, which gives 3.37 um square units. The
-LNA's CN is 70.4 fF.
+LNA's lna_cn is drawn by the same generator at 30 fF per branch (:doc:`lna`).
 
 .. list-table:: Neutralisation pair reference instance
    :header-rows: 1
@@ -650,8 +650,7 @@ LNA's CN is 70.4 fF.
 
 The cell passes drc, lvs with 8 devices and 4 ports, and pex with 28 wiring resistors.
 The branch match in ``doc/checks.rst`` holds both branches equal within 1% on the extracted
-netlist and gives each branch's capacitance with its wiring, which the LNA's CN sweep
-should take.
+netlist and gives each branch's capacitance with its wiring.
 
 Slotted plate capacitor
 -----------------------
@@ -678,17 +677,32 @@ the same paper, so that the plates' field induces no current along them. Each st
 own floating net. The shield covers the plates and tabs with 1 um to spare. With two
 plates, PLUS is Metal3 alone and MINUS Metal4, and no island is drawn.
 
-The limits come from the SG13G2 Layout Rules, Rev. 0.4. The slots keep every plate within
-the global metal density of section 5.17, at least 35% (Mn.j) and at most 60% (Mn.k),
-measured over the plate area without its tabs. A plate therefore never pushes its
+The limits come from the SG13G2 Layout Rules, Rev. 0.4, as the table shows. The density
+is measured over the plate area without its tabs, so a plate never pushes its
 neighbourhood past the limit, and the fill cannot reach inside it. The strips between the
-slots are at most 30 um wide, the widest metal that needs no slit (Slt.c in section 7.3),
-so no part of a plate is a plate larger than 35 um by 35 um that would need 6% of slit
-(Slt.i). A slot is at least 0.24 um wide (Mn.e). A plate with slots under 0.6 um meets the
-density bound only at a pitch under 1.5 um, so no strip beside such a slot is wider than
-10 um, and the 0.6 um of Mn.f never applies to it. The shield strips follow section 5.16,
-at least 0.16 um wide (M1.a) and 0.18 um apart (M1.b, or 0.22 um beside strips wider than
-0.3 um by M1.e), and within the same 35% to 60% density (M1.j, M1.k).
+slots are at most 30 um wide, so no part of a plate is a plate larger than 35 um by 35 um
+that would need 6% of slit (Slt.i). A plate with slots under 0.6 um meets the density bound
+only at a pitch under 1.5 um, so no strip beside such a slot is wider than 10 um, and the
+0.6 um of Mn.f never applies to it.
+
+.. list-table:: Slot and shield rules of lomprim_slotcap
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Rule
+     - Limit
+   * - plate metal density, Mn.j and Mn.k (section 5.17)
+     - 35% to 60%
+   * - strip between slots, Slt.c (section 7.3)
+     - at most 30 um wide, the widest metal that needs no slit
+   * - slot width, Mn.e
+     - at least 0.24 um
+   * - shield strip width, M1.a (section 5.16)
+     - at least 0.16 um
+   * - shield strip space, M1.b and M1.e (section 5.16)
+     - at least 0.18 um, or 0.22 um beside strips wider than 0.3 um
+   * - shield density, M1.j and M1.k (section 5.16)
+     - 35% to 60%
 
 .. list-table:: Parameters of lomprim_slotcap
    :header-rows: 1

@@ -1,34 +1,36 @@
-# The LNA: the floorplan's blocks routed and given their ports
+# The LNA: the floorplan routed, with its ports
 
 source [file join [file dirname [info script]] lna_floorplan.tcl]
 
-# Routes are given for the left side in um, measured on the floorplan at the sizes below; each one is
-# painted again mirrored about x = 0 for the right side unless it is marked as the left's or the right's own.
+# Routes are given for the left side in um, measured on the floorplan's blocks below; each one is painted
+# again mirrored about x = 0 for the right side unless it is marked as the left's or the right's own.
 namespace eval lomprim::lna {
-    variable drawn_for {mn_fingers 170 mn_rows 5 mp_fingers 120 mp_rows 3 mr_fingers 11 cn 30}
-    variable passives_for {coupling_plate {25 25} feedback {rppd 1.82 3.15} series {rppd 7 0.55} bias {rhigh 1 14}}
+    variable measured_on {
+        lna_mn {41.190 14.800}  lna_mp {48.410 10.680}  lna_mr {18.430 6.080}  lna_cn {17.320 12.700}
+        lna_fp_rf {1.820 4.010}  lna_fp_rs {7.000 1.410}  lna_fp_rb {1.000 14.860}  lna_fp_cc {26.200 53.000}
+        lna_fp_shield {5.000 56.100}
+    }
 
-    # Metal around a via, and the via areas Magic cuts into Via1 to Via4 and TopVia1
+    # Via pads and the least TopVia1 side
     variable via_pad 0.05
     variable topvia_side 0.62
     variable topmetal_pad 0.40
 
-    # Input trunk over the shield, from the input lane up to the coupling capacitors
+    # Input trunk over the shield
     variable trunk {-32.3 17.5 -30.7 60.0}
 
-    # Lanes: input link to the NMOS gate in the pair channel, PMOS gate link in the supply channel,
-    # mirror gate link in the gate lane under lna_cn, and the bias link over it
+    # Lanes across the channels
     variable input_lane {17.5 19.5}
     variable pgate_lane {31.4 32.8}
     variable mirror_lane {41.2 41.6}
     variable bias_lane {56.0 56.4}
 
-    # Vertical runs beside lna_mr and lna_cn: PMOS gate on Metal4, bias on Metal5, drain on Metal2
+    # Columns beside lna_mr and lna_cn
     variable pgate_column {-15.2 -10.8}
     variable bias_column {-10.5 -10.0}
     variable drain_column {-22.61 -22.01}
 
-    # Via stacks onto lna_cn's Metal4 leads sit this far outside its box.
+    # Stacks outside lna_cn's leads
     variable lead_stack {-9.6 -9.1}
 }
 
@@ -36,7 +38,7 @@ proc lomprim::lna::metal {level} {
     expr {$level == 6 ? "metal6" : "metal$level"}
 }
 
-# Paint a rectangle and, unless SIDE is left or right, its mirror image
+# Rectangle and, unless SIDE is left or right, its mirror image
 proc lomprim::lna::both {layer x0 y0 x1 y1 {side both}} {
     if {$side ne "right"} {
         lomprim::rect $layer $x0 $y0 $x1 $y1
@@ -46,7 +48,7 @@ proc lomprim::lna::both {layer x0 y0 x1 y1 {side both}} {
     }
 }
 
-# A via stack from metal LOW to metal HIGH over the via area X0 Y0 X1 Y1, with a metal pad on every level
+# Via stack from metal LOW to HIGH, padded on every level
 proc lomprim::lna::stack {low high x0 y0 x1 y1 {side both} {pad_given {}}} {
     variable via_pad
     variable topvia_side
@@ -66,16 +68,14 @@ proc lomprim::lna::stack {low high x0 y0 x1 y1 {side both} {pad_given {}}} {
     }
 }
 
-# The routes hold only for the sizes they were measured on.
-proc lomprim::lna::check_sizes {} {
-    variable drawn_for
-    variable passives_for
-    if {[lomprim::lna_devices::sizes] ne $drawn_for} {
-        lomprim::fail "the routes are drawn for the devices $drawn_for, not [lomprim::lna_devices::sizes]"
-    }
-    dict for {name value} $passives_for {
-        if {[set lomprim::floorplan::$name] ne $value} {
-            lomprim::fail "the routes are drawn for $name = $value, not [set lomprim::floorplan::$name]"
+# The routes hold only for the blocks they were measured on: a size changed in layout/sizes.txt stops
+# the build here until the routes are measured again.
+proc lomprim::lna::check_blocks {} {
+    variable measured_on
+    dict for {name measured} $measured_on {
+        set drawn [lmap value [dict get $lomprim::floorplan::blocks $name] {format %.3f $value}]
+        if {$drawn ne $measured} {
+            lomprim::fail "the routes are drawn for $name of [join $measured { x }] um, not [join $drawn { x }] um"
         }
     }
 }
@@ -100,10 +100,9 @@ proc lomprim::lna::route {} {
     lassign $drain_column dc0 dc1
     lassign $lead_stack lx0 lx1
 
-    # INP: NMOS gate spine top, up through the pair channel and out to the trunk
-    # Each cut adds 9 ohm. Metal1 and Metal2 double the spine out to the axis gap, with Via1 along its
-    # length; wider than 0.195 um, the Metal2 keeps 0.24 um from the devices' own. Via2 fits only above the
-    # source bus, whose Metal3 ends 0.21 um below, and over lna_mn's ring up to the input lane.
+    # INP: NMOS gate to the trunk. Each cut adds 9 ohm, so Metal1 and Metal2 double the spine with Via1
+    # along its length; wider than 0.195 um, the Metal2 keeps 0.24 um from the devices' own. Via2 fits only
+    # above the source bus, whose Metal3 ends 0.21 um below, and over lna_mn's ring up to the input lane.
     both metal1 -0.80 4.48 -0.12 15.32
     both metal2 -0.74 4.48 -0.12 15.32
     both metal2 -0.50 15.32 -0.12 16.60
@@ -114,7 +113,7 @@ proc lomprim::lna::route {} {
     both metal3 -1.50 16.60 -0.12 $in1
     both via2 -1.45 16.65 -0.17 [expr {$in1 - 0.05}]
 
-    # INP: the input lane on Metal3 to Metal5 with vias along it, and the trunk
+    # INP: input lane and trunk
     stack 3 4 -1.45 [expr {$in0 + 0.05}] -0.20 [expr {$in1 - 0.05}]
     both metal4 $tx0 $in0 -0.20 $in1
     both metal4 $tx0 $ty0 $tx1 $ty1
@@ -123,7 +122,7 @@ proc lomprim::lna::route {} {
     both metal3 -6.00 $in0 -1.50 $in1
     both via3 -5.95 [expr {$in0 + 0.05}] -0.20 [expr {$in1 - 0.05}]
 
-    # INP: trunk doubled on Metal5, and on TopMetal1 from the lane to the coupling capacitors' join
+    # INP: trunk on Metal5 and TopMetal1
     both metal5 $tx0 $ty0 $tx1 $ty1
     both via4 [expr {$tx0 + 0.05}] [expr {$in1 + 0.41}] [expr {$tx1 - 0.05}] [expr {$ty1 - 1.45}]
     stack 5 6 [expr {$tx0 + 0.05}] [expr {$in0 + 0.05}] [expr {$tx1 - 0.05}] [expr {$in1 - 0.05}]
@@ -133,18 +132,17 @@ proc lomprim::lna::route {} {
     stack 2 4 -26.55 16.40 -26.28 17.10
     both metal4 -26.60 16.35 -26.23 $in1
 
-    # INP: both top plates of the coupling capacitor, from the trunk's top on TopMetal1
+    # INP: coupling capacitor top plates
     stack 4 6 [expr {$tx0 + 0.05}] [expr {$ty1 - 1.40}] [expr {$tx1 - 0.05}] [expr {$ty1 - 0.05}]
     both metal6 [expr {$tx0 - 0.35}] 58.06 -28.00 [expr {$ty1 + 0.35}]
     both metal6 -29.20 82.60 -27.40 84.92
 
-    # PGATE: coupling capacitor plates joined on Metal5, RB's lower head, down to the PMOS gate spine top
+    # PGATE: plates and RB to the PMOS gate
     both metal5 -5.00 83.40 -3.80 84.12
     stack 2 5 -2.30 57.33 -1.70 57.57
     both metal5 -3.90 57.26 -1.55 57.70
 
-    # The Metal5 tab below the plate keeps Via4 out from under the MIM. Metal4 and Metal5 double the
-    # column, and the lane runs on Metal2 to Metal4 with vias along it.
+    # The Metal5 tab below the plate keeps Via4 out from under the MIM.
     both metal5 $pc0 56.60 $pc1 57.70
     both metal5 $pc0 $pg0 $pc1 57.70
     both metal4 $pc0 $pg0 $pc1 57.70
@@ -152,8 +150,7 @@ proc lomprim::lna::route {} {
     stack 2 4 [expr {$pc0 + 0.05}] [expr {$pg0 + 0.05}] -0.83 [expr {$pg1 - 0.05}]
     both metal2 $pc0 $pg0 -0.53 $pg1
 
-    # PGATE: Metal1 and Metal2 double the PMOS gate spine as INP's do the NMOS one, and Metal2 joins
-    # the spine's top to the lane.
+    # PGATE: PMOS gate spine doubled
     both metal1 -0.80 22.52 -0.12 28.76
     both metal2 -0.74 22.52 -0.12 29.90
     both metal2 -0.74 22.52 -0.53 $pg1
@@ -161,17 +158,17 @@ proc lomprim::lna::route {} {
     both metal2 -1.50 29.77 -0.12 30.03
     both via1 -0.69 22.57 -0.49 28.71
 
-    # DP: NMOS drain spine, RF's near head and RS's near head, up to the PMOS drain spine
+    # DP: NMOS drain to the PMOS drain
     both metal3 -22.97 15.40 -18.95 16.11
     stack 2 3 -22.93 15.45 -22.64 16.05
     both metal3 -22.97 15.40 -22.01 24.50
     both metal1 -22.93 14.00 -22.64 15.60
 
-    # DP: RS's and RF's near heads onto the Metal3 link with Via2 along both
+    # DP: RS and RF near heads
     both metal3 -22.97 7.37 -22.60 15.40
     both via2 -22.93 7.42 -22.64 14.18
 
-    # DP: PMOS drain spine out above the ring, up on Metal2 to lna_cn's lead
+    # DP: PMOS drain to lna_cn's lead
     both metal3 $dc0 29.40 $dc1 31.60
     stack 2 3 [expr {$dc0 + 0.05}] 31.10 [expr {$dc1 - 0.05}] 31.55
     both metal2 $dc0 31.05 $dc1 49.96 left
@@ -183,7 +180,7 @@ proc lomprim::lna::route {} {
     both metal4 $lx0 47.86 -8.60 48.26 right
     stack 2 4 [expr {$lx0 + 0.05}] 47.91 [expr {$lx1 - 0.05}] 48.21 right
 
-    # INP: trunk to lna_cn's lead on Metal3
+    # INP: trunk to lna_cn's lead
     foreach {side y0 y1} {left 47.16 47.56 right 50.26 50.66} {
         both metal4 $lx0 $y0 -8.60 $y1 $side
         stack 3 4 [expr {$lx0 + 0.05}] [expr {$y0 + 0.05}] [expr {$lx1 - 0.05}] [expr {$y1 - 0.05}] $side
@@ -191,10 +188,10 @@ proc lomprim::lna::route {} {
         stack 3 4 [expr {$tx0 + 0.05}] [expr {$y0 + 0.05}] [expr {$tx1 - 0.05}] [expr {$y1 - 0.05}] $side
     }
 
-    # OUTP: out from the Metal2 that the kit draws over RS's far head
+    # OUTP: from the Metal2 the kit draws over RS's far head
     both metal2 -27.50 7.37 -23.63 8.00
 
-    # IBIAS: mirror gate (left) and drain (right) up to the gate lane, up on Metal5, across to the axis
+    # IBIAS: mirror gate and drain to the axis
     stack 1 2 -7.94 38.20 -7.74 38.45 left 0.02
     both metal2 -7.97 38.15 -7.72 $mi1 left
     both metal2 $bc0 $mi0 -7.72 $mi1 left
@@ -209,8 +206,8 @@ proc lomprim::lna::route {} {
     lomprim::rect metal2 -2.43 71.745 2.43 72.115
     lomprim::rect via2 -0.25 71.79 0.25 72.07
 
-    # VDD: PMOS source bus up the axis to both rings, and the mirror's source. The strap widens below the
-    # PMOS gate lane, where its resistance showed in the extracted noise figure.
+    # VDD: source bus to both rings and the mirror. The strap is wider below the PMOS gate lane, where
+    # its resistance adds to the extracted noise figure.
     lomprim::rect metal3 -0.30 27.00 0.30 35.22
     lomprim::rect metal3 -0.57 27.00 0.57 33.60
     lomprim::rect metal3 -1.50 27.00 1.50 31.14
@@ -224,7 +221,7 @@ proc lomprim::lna::route {} {
     lomprim::rect via1 -7.445 34.77 -6.945 35.17
     lomprim::rect via2 -7.445 34.77 -6.945 35.17
 
-    # VSS: NMOS source bus down the axis to the ring's bottom side
+    # VSS: source bus to the ring
     lomprim::rect metal3 -1.00 0.50 1.00 4.61
     lomprim::rect metal1 -1.00 0.50 1.00 3.00
     lomprim::rect metal2 -1.00 0.50 1.00 2.00
@@ -247,8 +244,8 @@ proc lomprim::lna::ports {} {
 }
 
 proc lomprim::lna::build {path} {
-    check_sizes
     lomprim::floorplan::draw lna
+    check_blocks
     route
     ports
     lomprim::write_gds lna $path

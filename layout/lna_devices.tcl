@@ -1,38 +1,39 @@
-# The LNA's devices at their drawn sizes and folding, each a study cell
+# The LNA's device cells at their drawn sizes
 
 source [file join [file dirname [info script]] reference.tcl]
 
 namespace eval lomprim::lna_devices {
-    # The architecture's starting point; cn is per branch in fF. Rows left at 0 are chosen from the fingers.
-    variable defaults {
-        mn_fingers 170  mn_rows 0  mp_fingers 120  mp_rows 0  mr_fingers 11  cn 30
-    }
+    # Rows left at 0 are chosen from the fingers.
+    variable defaults [dict create \
+        mn_fingers [lomprim::size mn_fingers]  mn_rows 0 \
+        mp_fingers [lomprim::size mp_fingers]  mp_rows 0 \
+        mr_fingers [lomprim::size mr_fingers]  cn [lomprim::size cn]]
+    variable cn_units [lomprim::size cn_units]
 
-    # Fingers of a folded row of the pair's devices: the aim, and the most a chosen row may hold
+    # Pair row fingers: aim and most
     variable row_fingers 40
     variable row_fingers_max 60
-    variable cn_units 4
 
-    # Pair: space between the two devices' boxes across the axis
+    # Pair: gap across the axis
     variable axis_gap 1.00
 
-    # Pair: Metal3 straps over the source buses stop this far short of the drain spine.
+    # Pair: strap gap to the drain spine
     variable strap_gap 1.50
     variable via_inset 0.045
 
-    # Pair: the S port sits at the end of the axis bus that faces the supply rail, where the
-    # LNA's strap lands: VSS in the channel below the NMOS pair, VDD above the PMOS pair.
+    # The S port sits at the end of the pair's axis bus where the LNA's supply strap lands: VSS below
+    # the NMOS pair, VDD above the PMOS pair.
     variable supply_end {n bottom p top}
     variable port_height 1.00
 
-    # Space between the mirror's two groups, from the first's box to the second's
+    # Mirror: gap between groups
     variable mirror_gap 0.60
 
-    # Gate band of the mirror, under its source buses, clear of the dummy gate pads
+    # Mirror gate band, clear of the dummy gate pads
     variable gate_band {0.05 0.30}
 }
 
-# The divisor of the fingers nearest fingers / row_fingers; of two as near, the one whose rows are nearer row_fingers
+# Divisor nearest fingers / row_fingers; a tie goes to the rows nearer row_fingers fingers.
 proc lomprim::lna_devices::rows_for {name fingers} {
     variable row_fingers
     variable row_fingers_max
@@ -57,7 +58,7 @@ proc lomprim::lna_devices::rows_for {name fingers} {
     return $best
 }
 
-# Sizes with defaults and rows filled in
+# Defaults and rows filled in
 proc lomprim::lna_devices::sizes {args} {
     variable defaults
     set sizes [lomprim::merge $defaults $args]
@@ -76,7 +77,7 @@ proc lomprim::lna_devices::sizes {args} {
     return $sizes
 }
 
-# Cells and their makers for the given sizes
+# Cell makers for the sizes
 proc lomprim::lna_devices::cells {args} {
     variable cn_units
     set sizes [sizes {*}$args]
@@ -93,7 +94,7 @@ proc lomprim::lna_devices::cells {args} {
             [list lomprim::neutcap::draw [list c $cn units $cn_units]]]
 }
 
-# Every size a schematic of the cells needs, as the generators resolve them
+# Sizes as the generators resolve them
 proc lomprim::lna_devices::resolved {args} {
     set sizes [sizes {*}$args]
     set cells [cells {*}$sizes]
@@ -105,8 +106,8 @@ proc lomprim::lna_devices::resolved {args} {
         cn_l [dict get $neutcap l] cn_drawn [dict get $neutcap c]]
 }
 
-# Run SCRIPT with every rectangle it paints handed to PAINTER (a command taking layer x0 y0 x1 y1).
-# The generators paint only through lomprim::rect, so this mirrors or measures a drawing whole.
+# SCRIPT with every rectangle handed to PAINTER (layer x0 y0 x1 y1). The generators paint only through
+# lomprim::rect, so this mirrors or measures a drawing whole.
 proc lomprim::lna_devices::painted_by {painter script} {
     # The painter stays in lomprim's namespace, where its body finds snap and fail.
     rename ::lomprim::rect ::lomprim::upright_rect
@@ -125,7 +126,7 @@ proc lomprim::lna_devices::mirror_rect {layer x0 y0 x1 y1} {
 
 proc lomprim::lna_devices::measure_rect {layer x0 y0 x1 y1} {}
 
-# A device's box and ports mirrored about x = 0
+# Box and ports mirrored about x = 0
 proc lomprim::lna_devices::mirror_device {device} {
     lassign [dict get $device bbox] x0 y0 x1 y1
     set ports {}
@@ -136,8 +137,7 @@ proc lomprim::lna_devices::mirror_device {device} {
     dict create bbox [list [expr {-$x1}] $y0 [expr {-$x0}] $y1] ports $ports buses [dict get $device buses]
 }
 
-# Metal3 over each source bus of a device, from its source spine to short of its drain spine,
-# with Via2 along it
+# Metal3 straps over the source buses
 proc lomprim::lna_devices::source_straps {device} {
     variable strap_gap
     variable via_inset
@@ -158,9 +158,8 @@ proc lomprim::lna_devices::source_straps {device} {
     }
 }
 
-# The pair: device B right of the axis x = 0 as lomprim_mos draws it, source spine towards the axis and
-# drain spine outward, device A its mirror image. A Metal3 bus over both gate spines joins the source
-# spines along their height, Metal3 straps double the source buses, and one body ring holds both devices.
+# Pair: device B right of x = 0 as lomprim_mos draws it, source spine to the axis, device A its mirror
+# image, one body ring round both
 proc lomprim::lna_devices::mirrored_pair {params} {
     variable axis_gap
     variable supply_end
@@ -175,12 +174,12 @@ proc lomprim::lna_devices::mirrored_pair {params} {
     lassign [dict get $right ports S] layer tx0 ty0 tx1 ty1
     lomprim::rect metal3 $sx0 $sy0 $tx1 $ty1
 
-    # Source buses strapped on Metal3 along their length
+    # Source straps
     foreach device [list $left $right] {
         source_straps $device
     }
 
-    # Port at the supply end of the axis
+    # Port at the supply end
     if {[dict get $supply_end [dict get $params type]] eq "bottom"} {
         set port_y0 $sy0
     } else {
@@ -196,8 +195,7 @@ proc lomprim::lna_devices::mirrored_pair {params} {
     lomprim::reference::ring_around [dict get $params type] [list $x0 $y0 $x1 $y1]
 }
 
-# The mirror diode: group A (source S, drain MID) and group B (source MID, drain D) side by side,
-# gates joined on Metal1 under the rows, MID joined on Metal3, in one n-well ring to VDD.
+# Mirror diode: group A (S to MID) beside group B (MID to D) in one n-well ring
 proc lomprim::lna_devices::stacked_mirror {params} {
     variable mirror_gap
     variable gate_band
@@ -206,7 +204,7 @@ proc lomprim::lna_devices::stacked_mirror {params} {
     set second [lomprim::mos::draw {*}$params x [lomprim::snap [expr {$ax1 + $mirror_gap - $ax0}]]]
     lassign [dict get $second bbox] bx0 by0 bx1 by1
 
-    # MID: A's drain spine down to B's source bus height, then across to B's source spine
+    # MID: A's drain to B's source
     lassign [dict get $first ports D] layer dx0 dy0 dx1 dy1
     lassign [dict get $second ports S] layer sx0 sy0 sx1 sy1
     lomprim::rect metal3 $dx0 $sy0 $dx1 $dy1

@@ -1,26 +1,24 @@
-# LNA floorplan: the device cells and passives at their drawn sizes, mirrored about x = 0, before routing
+# LNA floorplan: the blocks at their drawn sizes, mirrored about x = 0, before routing
 
 source [file join [file dirname [info script]] lna_devices.tcl]
 
 namespace eval lomprim::floorplan {
-    # Passive sizes per side, as in scripts/lna_schematic.py; the devices come from lna_devices.tcl.
-    variable coupling_plate {25 25}
-    variable feedback {rppd 1.82 3.15}
-    variable series {rppd 7 0.55}
-    variable bias {rhigh 1 14}
+    # Passives per side
+    variable coupling_plate [list [lomprim::size cc_w] [lomprim::size cc_l]]
+    variable feedback [list rppd [lomprim::size rf_w] [lomprim::size rf_l]]
+    variable series [list rppd [lomprim::size rs_w] [lomprim::size rs_l]]
+    variable bias [list rhigh [lomprim::size rb_w] [lomprim::size rb_l]]
 
-    # Rows, in um: VSS rail and the input and output entries below lna_mn, gate and drain links between
-    # the pairs, VDD rail above lna_mp, bias and gate lanes either side of lna_cn
+    # Rows, in um. The supply channel keeps the nBuLay under lna_mp and lna_mr over the 3.2 um that the
+    # kit's DRC (NBL.c) wants between nBuLay of different nets: in the floorplan the two wells are separate
+    # nets, and in the LNA the Metal3 strap on the axis joins them on VDD.
     variable bottom_channel 2.5
     variable pair_channel 3.0
     variable supply_channel 3.5
     variable gate_lane 2.0
     variable top_edge 1.0
 
-    # The supply channel parts the nBuLay under lna_mp and lna_mr, which the kit's DRC (NBL.c) wants 3.2 um
-    # apart while their wells are not yet joined on VDD.
-
-    # Columns, in um: drain lane beside lna_mn's drain spine, RF and RS, the shielded input route
+    # Columns, in um
     variable drain_lane 2.0
     variable resistor_gap 1.0
 
@@ -31,34 +29,39 @@ namespace eval lomprim::floorplan {
     variable input_channel 6.0
     variable side_edge 1.0
 
-    # Centre channel between the coupling capacitors: IBIAS on the axis, RB, then a lane to the plate
+    # Centre channel: IBIAS, RB, plate lane
     variable centre_lane 2.0
     variable bias_gap 0.5
     variable bias_lane 1.3
 
-    # Metal5 to Metal5 between the two plates of one coupling capacitor
+    # Gap between a capacitor's plates
     variable plate_gap 0.6
 
-    # Shield strips start this far inside the channel and the outline.
+    # Shield inset
     variable shield_inset 0.5
+
+    # Block sizes, for lna.tcl's check
+    variable blocks {}
 }
 
-# Draw a block into its own cell; returns its width and height in um.
+# Block in its own cell; returns its width and height in um
 proc lomprim::floorplan::block {name script} {
+    variable blocks
     lomprim::new_cell $name
     uplevel 1 $script
     select top cell
     lassign [box values] x0 y0 x1 y1
-    list [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+    dict set blocks $name [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    dict get $blocks $name
 }
 
-# One of lna_devices.tcl's cells, drawn by its own maker at the default sizes
+# Device cell at its default sizes
 proc lomprim::floorplan::device {name} {
     lassign [dict get [lomprim::lna_devices::cells] $name] maker params
     block $name {$maker $params}
 }
 
-# Place a block cell with its lower-left corner at X Y; orientation as Magic's getcell takes it
+# Block with its lower-left corner at X Y
 proc lomprim::floorplan::place {name x y {orientation 0}} {
     box position [lomprim::snap $x]um [lomprim::snap $y]um
     if {[getcell $name $orientation] eq ""} {
@@ -67,12 +70,12 @@ proc lomprim::floorplan::place {name x y {orientation 0}} {
     select clear
 }
 
-# Place a block centred on the axis
+# Block centred on the axis
 proc lomprim::floorplan::place_centre {name y width} {
     place $name [expr {-$width / 2.0}] $y
 }
 
-# Place a block left of the axis and its mirror image right of it
+# Block left of the axis, mirrored right
 proc lomprim::floorplan::place_pair {name x y width {orientation 0}} {
     place $name $x $y $orientation
     set mirrored [expr {$orientation eq "0" ? "h" : "${orientation}h"}]
@@ -84,7 +87,7 @@ proc lomprim::floorplan::resistor {device w l} {
         [list w $w l $l nx 1 bar 0 guard 0 doports 0]]
 }
 
-# Place every block into CELL, with the outline as its fixed box
+# Every block into CELL, the outline as its fixed box
 proc lomprim::floorplan::draw {{cell lna_floorplan}} {
     variable coupling_plate
     variable feedback
@@ -107,7 +110,7 @@ proc lomprim::floorplan::draw {{cell lna_floorplan}} {
     variable plate_gap
     variable shield_inset
 
-    # Device cells with their rings, and the passives, each in its own cell
+    # Blocks
     lassign [device lna_mn] mn_w mn_h
     lassign [device lna_mp] mp_w mp_h
     lassign [device lna_mr] mr_w mr_h
@@ -123,14 +126,14 @@ proc lomprim::floorplan::draw {{cell lna_floorplan}} {
         lomprim::cmim_ref::unit $plate_w $plate_l $plate_x [expr {3 * $plate_y + $plate_gap}]
     }] cc_w cc_h
 
-    # Columns beside lna_mn: the drain lane, RF and RS rotated so that current runs across, the input channel
+    # Columns beside lna_mn; RF and RS are turned so that current runs across.
     set resistor_x1 [expr {-$mn_w / 2.0 - $drain_lane}]
     set resistor_half [expr {-$resistor_x1 + max($rf_w, $rs_w)}]
     set widest [expr {max($resistor_half, $mp_w / 2.0, $mr_w / 2.0, $cn_w / 2.0)}]
     set input_x1 [expr {-($widest + $input_gap)}]
     set input_x0 [expr {$input_x1 - $input_channel}]
 
-    # Coupling capacitor columns either side of the centre channel with RB and the IBIAS lane
+    # Coupling capacitor columns
     set rb_x1 [expr {-$centre_lane / 2.0 - $bias_gap}]
     set rb_x0 [expr {$rb_x1 - $rb_w}]
     set cc_x1 [expr {$rb_x0 - $bias_lane}]
@@ -145,7 +148,7 @@ proc lomprim::floorplan::draw {{cell lna_floorplan}} {
     set cc_y0 [expr {$cn_y0 + $cn_h + $gate_lane}]
     set top [expr {$cc_y0 + $cc_h + $top_edge}]
 
-    # Input shields from the bottom edge to the coupling capacitors
+    # Input shields
     set shield_w [expr {$input_channel - 2 * $shield_inset}]
     set shield_h [lomprim::snap [expr {$cc_y0 - 2 * $shield_inset}]]
     block lna_fp_shield {lomprim::shield::draw mode floating orientation h length $shield_w width $shield_h}
@@ -171,7 +174,7 @@ proc lomprim::floorplan::draw {{cell lna_floorplan}} {
     place_pair lna_fp_shield [expr {$input_x0 + $shield_inset}] $shield_inset $shield_w
     place_pair lna_fp_cc $cc_x0 $cc_y0 $cc_w
 
-    # RB with its bottom head at the gate lane, where the bias route leaves for the PMOS gates
+    # RB's bottom head at the gate lane, where the bias route leaves
     place_pair lna_fp_rb $rb_x0 $cc_y0 $rb_w
 
     property FIXED_BBOX "[lomprim::snap -$half] 0 [lomprim::snap $half] [lomprim::snap $top]"

@@ -1,4 +1,4 @@
-# MIM capacitor reference cell: the kit's cap_cmim with both plates brought out to ports
+# MIM reference cell: the kit's cap_cmim with both plates on ports
 
 source [file join [file dirname [info script]] lomprim_lib.tcl]
 
@@ -8,20 +8,20 @@ namespace eval lomprim::cmim_ref {
         c 100  w 0  l 0  x 0  y 0
     }
 
-    # The kit's cmim_core model at the typical corner: CJ in fF/um2 and CJSW in fF/um
-    variable carea 1.5
-    variable cperi 0.04
+    # Kit cmim_core, fF/um2 and fF/um
+    variable carea [lomprim::size mim_carea]
+    variable cperi [lomprim::size mim_cperi]
 
-    # Plate limits of the kit's Magic generator for cap_cmim
+    # Kit generator's plate limits
     variable min_side 2.0
     variable max_side 30.0
 
-    # The kit generator's Metal5 plate around the MIM and its TopMetal1 inset
+    # Kit generator's Metal5 margin and TopMetal1 inset
     variable bottom_over_plate 0.6
     variable top_inset 0.2
     variable top_min [lomprim::rule topmetal1_width]
 
-    # Leads to the ports, beyond the Metal5 plate
+    # Port leads beyond the plate
     variable lead 1.0
     variable lead_w 1.64
 }
@@ -32,7 +32,7 @@ proc lomprim::cmim_ref::capacitance {w l} {
     expr {$carea * $w * $l + $cperi * 2.0 * ($w + $l)}
 }
 
-# Side of the square plate of capacitance C (fF), unrounded
+# Square side for C fF, unrounded
 proc lomprim::cmim_ref::side {c} {
     variable carea
     variable cperi
@@ -51,7 +51,7 @@ proc lomprim::cmim_ref::plate_side {name value minimum maximum} {
     }
 }
 
-# The plate's w and l as given, or else the square that gives c (fF) over COUNT plates
+# Given plate, or the square for c fF over COUNT plates
 proc lomprim::cmim_ref::plate {given c w l minimum maximum {count 1}} {
     set sized [expr {[dict exists $given w] || [dict exists $given l]}]
     if {$sized} {
@@ -96,7 +96,7 @@ proc lomprim::cmim_ref::params {args} {
     return $params
 }
 
-# One kit cap_cmim centred on CX CY in the edit cell, drawn in its own cell and flattened
+# Kit cap_cmim centred on CX CY, flattened
 proc lomprim::cmim_ref::unit {w l cx cy {angle 0}} {
     variable bottom_over_plate
     set caller [cellname list window]
@@ -118,7 +118,7 @@ proc lomprim::cmim_ref::unit {w l cx cy {angle 0}} {
     select clear
 }
 
-# Half width and height of the TopMetal1 patch that the kit draws over the plate
+# Half sizes of the kit's TopMetal1 patch
 proc lomprim::cmim_ref::top_patch {w l} {
     variable top_inset
     variable top_min
@@ -143,7 +143,7 @@ proc lomprim::cmim_ref::draw {args} {
     set minus [list metal5 $x [expr {$cy - $half}] [expr {$cx - $hx}] [expr {$cy + $half}]]
     lomprim::rect {*}$minus
 
-    # PLUS: TopMetal1 lead from the top patch to the east
+    # PLUS: TopMetal1 lead east
     lassign [top_patch $w $l] patch_x
     set east [expr {$cx + $hx + $lead}]
     lomprim::rect metal6 [expr {$cx + $patch_x}] [expr {$cy - $half}] $east [expr {$cy + $half}]

@@ -3,7 +3,7 @@
 namespace eval lomprim {
     variable grid 0.005
 
-    # SG13G2 layout rules that the generators draw to: name {value rule}, in um or as fractions
+    # Kit rules drawn to: name {value rule}, in um or as fractions
     variable rules {
         activ_over_contact  {0.07 Cnt.c}
         contact_size        {0.16 Cnt.a}
@@ -49,7 +49,44 @@ proc lomprim::fail {message} {
     error "lomprim: $message"
 }
 
-# Paint a rectangle given in microns.
+# Sizes file, shared with lomprim/sizes.py
+proc lomprim::read_sizes {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sizes {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        lassign $words name value
+        if {[llength $words] != 2 || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            fail "$path:$number: '[string trim $line]' is not a name and a number"
+        }
+        if {[dict exists $sizes $name]} {
+            fail "$path:$number: $name is given twice"
+        }
+        dict set sizes $name $value
+    }
+    return $sizes
+}
+
+namespace eval lomprim {
+    variable sizes [read_sizes [file join [file dirname [info script]] sizes.txt]]
+}
+
+proc lomprim::size {name} {
+    variable sizes
+    if {![dict exists $sizes $name]} {
+        fail "no size named '$name' in the sizes file"
+    }
+    dict get $sizes $name
+}
+
+# Rectangle in um
 proc lomprim::rect {layer x0 y0 x1 y1} {
     set xa [snap [expr {min($x0, $x1)}]]
     set xb [snap [expr {max($x0, $x1)}]]
@@ -62,7 +99,7 @@ proc lomprim::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Label a port on metal. Magic's "port make" fails inside a proc, so it runs at global level.
+# Magic's "port make" fails inside a proc, so it runs at global level.
 proc lomprim::pin {name layer x0 y0 x1 y1} {
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     label $name c $layer
@@ -83,7 +120,7 @@ proc lomprim::write_gds {name path} {
     gds write $path
 }
 
-# Defaults overlaid by the caller's parameters; an unknown name is an error.
+# An unknown parameter name is an error.
 proc lomprim::merge {defaults given} {
     if {[llength $given] % 2} {
         fail "parameters must be name value pairs, got '$given'"
@@ -96,7 +133,7 @@ proc lomprim::merge {defaults given} {
     dict merge $defaults $given
 }
 
-# Integer parameter check.
+# Whole-number parameter
 proc lomprim::whole {name value minimum} {
     if {![string is integer -strict $value]} {
         fail "$name must be a whole number, got '$value'"
@@ -106,7 +143,7 @@ proc lomprim::whole {name value minimum} {
     }
 }
 
-# Length parameter check against a minimum and the 5 nm grid.
+# Length on the 5 nm grid
 proc lomprim::length {name value minimum} {
     if {![string is double -strict $value]} {
         fail "$name must be a length in um, got '$value'"
@@ -119,14 +156,14 @@ proc lomprim::length {name value minimum} {
     }
 }
 
-# Origin parameter check: any length on the grid.
+# Origin on the grid
 proc lomprim::position {name value} {
     if {![string is double -strict $value] || ![on_grid $value]} {
         fail "$name must be a length on the 0.005 um grid, got '$value'"
     }
 }
 
-# Parameter files for the checks and analyses: numbers and plain words only
+# JSON of numbers and plain words
 proc lomprim::json_value {name value} {
     if {[string is double -strict $value]} {
         return $value
@@ -145,7 +182,7 @@ proc lomprim::json_object {values {indent ""}} {
     return "\{\n[join $fields ",\n"]\n$indent\}"
 }
 
-# Draw CELL from a table of makers, which live in SPACE, and write its GDS
+# Cell from a table of makers
 proc lomprim::build_from {space cells cell path what} {
     if {![dict exists $cells $cell]} {
         fail "no $what named '$cell'"
@@ -161,4 +198,24 @@ proc lomprim::write_text {path text} {
     set channel [open $path w]
     puts $channel $text
     close $channel
+}
+
+# Parameter export under tclsh: BODY takes the arguments as NAMES, the path last, and returns the
+# file's text. A wrong call exits 2; an error leaves no file and exits 1.
+proc lomprim::export {names body} {
+    global argv argv0
+    if {[llength $argv] != [llength $names]} {
+        set script [file join [file tail [file dirname $argv0]] [file tail $argv0]]
+        puts stderr "usage: tclsh $script [string toupper [join $names]]"
+        exit 2
+    }
+    set path [lindex $argv end]
+    file delete -force $path
+    if {[catch {
+        write_text $path [apply [list $names $body ::] {*}$argv]
+    } message]} {
+        puts stderr $message
+        file delete -force $path
+        exit 1
+    }
 }

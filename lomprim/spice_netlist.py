@@ -18,45 +18,101 @@ def spice_value(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def read_text(path, what="netlist"):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{what} not readable: {error}") from error
+
+
+def statements(text):
+    """Raw lines grouped into statements: a line with its '+' continuations, which may follow comments;
+    comment and blank lines stand alone."""
+    groups, last = [], None
+    for raw in text.splitlines(keepends=True):
+        line = raw.strip()
+        if line.startswith("+"):
+            if last is None:
+                raise NetlistError("continuation line with nothing to continue")
+            last.append(raw)
+            continue
+        groups.append([raw])
+        if line and not line.startswith("*"):
+            last = groups[-1]
+    return groups
+
+
+def words_of(statement):
+    return " ".join(line.strip().lstrip("+") for line in statement).split()
+
+
 def logical_lines(text):
     """Lines with continuations joined, comments and blank lines left out."""
     lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    for statement in statements(text):
+        first = statement[0].strip()
+        if first and not first.startswith("*"):
+            lines.append(" ".join([first] + [line.strip()[1:] for line in statement[1:]]))
     return lines
+
+
+def subckt_span(lines, cell, path, error=NetlistError):
+    """Indices of the .subckt CELL line and of its .ends in LINES, each a list of words."""
+    start = end = None
+    for index, words in enumerate(lines):
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if start is not None:
+                raise error(f"two subcircuits named {cell} in {path}")
+            start = index
+        elif head == ".ends" and start is not None and end is None:
+            end = index
+    if start is None:
+        raise error(f"no .subckt {cell} in {path}")
+    if end is None:
+        raise error(f".subckt {cell} in {path} has no .ends")
+    return start, end
 
 
 def read_subckt(path, cell):
     """Ports and element lines, split into words, of the .subckt CELL."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"netlist not readable: {error}") from error
-    body, ports, inside = [], None, False
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell:
-            if ports is not None:
-                raise NetlistError(f"two subcircuits named {cell}")
-            ports, inside = words[2:], True
-        elif head == ".ends" and inside:
-            inside = False
-        elif inside:
-            body.append(words)
-    if ports is None:
-        raise NetlistError(f"no .subckt {cell} in {path}")
-    if inside:
-        raise NetlistError(f".subckt {cell} has no .ends")
-    return ports, body
+    lines = [line.split() for line in logical_lines(read_text(path))]
+    start, end = subckt_span(lines, cell, path)
+    return lines[start][2:], lines[start + 1:end]
+
+
+def read_single_subckt(path):
+    """Name, ports and element lines of the one .subckt of an extracted netlist."""
+    lines = [line.split() for line in logical_lines(read_text(path))]
+    names = [words[1] for words in lines if words[0].lower() == ".subckt" and len(words) > 1]
+    if not names:
+        raise NetlistError(f"no .subckt in {path}")
+    if len(names) > 1:
+        raise NetlistError(f"{path} holds {len(names)} .subckt lines, not one")
+    start, end = subckt_span(lines, names[0], path)
+    outside = [words for words in lines[:start] + lines[end + 1:] if not words[0].startswith(".")]
+    if outside:
+        raise NetlistError(f"element outside the .subckt: {' '.join(outside[0])}")
+    return names[0], lines[start][2:], lines[start + 1:end]
+
+
+def elements(body, cell, device):
+    """DEVICE(words) of every X line, and every resistor and capacitor as (name, node, node, value)."""
+    devices, resistors, capacitors = [], [], []
+    for words in body:
+        kind = words[0][0].upper()
+        if kind == "X":
+            devices.append(device(words))
+        elif kind in "RC":
+            if len(words) != 4:
+                raise NetlistError(f"garbled element: {' '.join(words)}")
+            value = spice_value(words[3])
+            if value <= 0:
+                raise NetlistError(f"{words[0]} has a value of {words[3]}")
+            (resistors if kind == "R" else capacitors).append((words[0], words[1], words[2], value))
+        else:
+            raise NetlistError(f"unexpected element {words[0]} in .subckt {cell}")
+    return devices, resistors, capacitors
 
 
 def parameters(words):

@@ -1,17 +1,25 @@
-"""Writes xschem/lna.sch, or out=PATH; device sizes may be given as name=value arguments"""
+"""Writes xschem/lna.sch, or out=PATH; sizes may be given as name=value arguments"""
 
 import re
 import sys
 from pathlib import Path
 
+from analyses.device_netlist import SIZES as DEVICE_SIZES
+from analyses.device_netlist import resolve
+from lomprim.sizes import SIZES as DRAWN
+from lomprim.spice_netlist import NetlistError
+
 DEFAULT_OUT = Path(__file__).resolve().parent.parent / "xschem/lna.sch"
-SIZES = dict(mn_fingers="170", mp_fingers="120", mr_fingers="11",
-             rf_w="1.82e-6", rf_l="3.15e-6", rf_b="0", rs_w="7e-6", rs_l="0.55e-6", rb_w="1e-6", rb_l="14e-6",
-             cc_w="25u", cc_l="25u", cn_units="4", cn_w="2.18u", cn_l="2.18u")
+NAMES = ("mn_fingers", "mp_fingers", "mr_fingers", "rf_w", "rf_l", "rf_b", "rs_w", "rs_l", "rb_w", "rb_l", "cc_w", "cc_l",
+         "cn_units", "cn_w", "cn_l")
 FINGERS = ("mn_fingers", "mp_fingers", "mr_fingers", "cn_units")
 
-# Diffusion of one finger between shared columns, as signoff extract gives it for lomprim_mos
-DIFFUSION = "ad=0.19p pd=1.38u as=0.19p ps=1.38u"
+# The committed schematic writes the resistors in e-6 and the plates in u.
+WRITTEN = {"rf_w": "{:g}e-6", "rf_l": "{:g}e-6", "rs_w": "{:g}e-6", "rs_l": "{:g}e-6", "rb_w": "{:g}e-6",
+           "rb_l": "{:g}e-6", "cc_w": "{:g}u", "cc_l": "{:g}u", "cn_w": "{:g}u", "cn_l": "{:g}u"}
+
+DIFFUSION = (f"ad={DRAWN['finger_ad']:g}p pd={DRAWN['finger_pd']:g}u "
+             f"as={DRAWN['finger_ad']:g}p ps={DRAWN['finger_pd']:g}u")
 SIZE = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[tgkmunpf])?", re.I)
 
 FORMULA = {
@@ -21,7 +29,8 @@ FORMULA = {
 NOTES = (
     ("xschem 3.4.7 leaves the kit's expr_eng() resistor value unevaluated, so RF and RB carry the same formula "
      "in expr().", -900, 360),
-    ("Each CC is two 25 um plates, since the kit's Magic cap_cmim generator stops at 30 um a side.", -900, 400),
+    (f"Each CC is two {DRAWN['cc_w']:g} um plates, since the kit's Magic cap_cmim generator stops at 30 um a side.",
+     -900, 400),
     ("Each CN is the unit plates that lomprim_neutcap draws for its branch.", -900, 480),
     ("Shared mirror: IBIAS sinks the reference current out of a diode of two series MR groups.", -160, -320),
     ("One instance per finger with shared diffusion, as extraction gives them, so that mismatch is drawn per "
@@ -86,7 +95,7 @@ def lna(sizes):
     """The schematic text for the given device sizes."""
     schematic = Schematic()
 
-    # Both sides, mirrored; RF and CN join at the drain node, RS leads on to the output pin.
+    # Both sides, mirrored
     for side, (inp, drain, other_drain, outp, gate), x in (
             (1, ("INP", "DP", "DN", "OUTP", "PGATE1"), -400),
             (2, ("INN", "DN", "DP", "OUTN", "PGATE2"), 400)):
@@ -104,7 +113,7 @@ def lna(sizes):
         schematic.capacitor(f"CN{side}", x + 140, 220, sizes["cn_w"], sizes["cn_l"], inp, other_drain,
                             int(sizes["cn_units"]))
 
-    # Mirror diode of two series groups, and pins
+    # Mirror diode and pins
     schematic.mos("pmos", "MRA", -100, -160, sizes["mr_fingers"], "MRMID", "IBIAS", "VDD", "VDD")
     schematic.mos("pmos", "MRB", 100, -160, sizes["mr_fingers"], "IBIAS", "IBIAS", "MRMID", "VDD")
 
@@ -122,17 +131,24 @@ def lna(sizes):
     return schematic.text()
 
 
-def parse(arguments):
-    """Sizes and output path from name=value arguments."""
-    sizes, out = dict(SIZES), DEFAULT_OUT
+def defaults():
+    """The sizes file's sizes as the schematic writes them, with CN's plates as lna_devices.tcl draws them."""
+    plates = resolve(DEVICE_SIZES)
+    drawn = {**DRAWN, "rf_b": 0, **{name: plates[name] for name in ("cn_units", "cn_w", "cn_l")}}
+    return {name: WRITTEN.get(name, "{}").format(drawn[name]) for name in NAMES}
+
+
+def parse(arguments, sizes):
+    """Sizes and output path from name=value arguments over SIZES."""
+    sizes, out = dict(sizes), DEFAULT_OUT
     for argument in arguments:
         name, equals, value = argument.partition("=")
         if not equals or not value:
             raise ValueError(f"'{argument}' is not name=value")
         if name == "out":
             out = Path(value)
-        elif name not in SIZES:
-            raise ValueError(f"no size named {name}; the sizes are {' '.join(SIZES)}")
+        elif name not in sizes:
+            raise ValueError(f"no size named {name}; the sizes are {' '.join(sizes)}")
         elif name in FINGERS and not (value.isdigit() and int(value) > 0):
             raise ValueError(f"{name} = {value} is not a whole number of fingers")
         elif not SIZE.fullmatch(value):
@@ -144,8 +160,8 @@ def parse(arguments):
 
 def main(argv=None):
     try:
-        sizes, out = parse(sys.argv[1:] if argv is None else argv)
-    except ValueError as error:
+        sizes, out = parse(sys.argv[1:] if argv is None else argv, defaults())
+    except (ValueError, NetlistError) as error:
         print(f"lna_schematic: {error}", file=sys.stderr)
         return 2
     out.write_text(lna(sizes))

@@ -7,12 +7,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "scripts/lna_schematic.py"
 
 
 def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=60,
-                          cwd=ROOT)
+    return subprocess.run([sys.executable, "-m", "scripts.lna_schematic", *arguments], capture_output=True, text=True,
+                          timeout=60, cwd=ROOT)
 
 
 def test_default_sizes_write_the_committed_schematic(tmp_path):

@@ -28,7 +28,7 @@ limits files in `signoff/` with the lock. `scripts/copy_lock.sh` copies them in.
 switch and the mixer have their limits files but no configuration yet. `make study`
 runs the LNA on its extracted devices at the five corners, with its CN, RS and mirror
 sweeps, outside CI, and writes `doc/reports/lna_study.txt`. `make devices` builds and
-extracts the LNA's device cells, and `make floorplan` draws the first floorplan.
+extracts the LNA's device cells, and `make floorplan` draws the floorplan of the blocks before routing.
 
 Three targets run the extracted LNA outside CI and write generated reports to
 `doc/reports/`. `make noise-margin` records the attempts at the noise figure's margin as
@@ -55,7 +55,7 @@ neutralisation pair beside the clean figures at every corner. The analyses are P
 
 | folder | contents |
 |---|---|
-| `layout/` | Magic Tcl generators, one primitive a file, and the reference instances in `reference.tcl` |
+| `layout/` | Magic Tcl generators, one primitive a file, the reference instances in `reference.tcl`, and `sizes.txt`, the LNA's sizes and the few numbers that Tcl and Python share |
 | `xschem/` | schematics and symbols, netlisted for LVS with `lvs_netlist` set, and the testbenches |
 | `checks/` | the project's own layout checks |
 | `analyses/` | the gate and slotted-capacitor analyses, the LNA's noise breakdown and its schematic study |
