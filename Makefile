@@ -227,5 +227,19 @@ crossings: build/gds/lna.gds build/netlist/lna.spice benches
 signoff-table:
 	@$(PYTHON) -m analyses.signoff_table --commit "$$(git describe --always --dirty)"
 
+# LNA datasheet from CACE on both views at every corner, outside CI
+CACE_PYTHON := build/venv-cace/bin/python
+
+.PHONY: datasheet datasheet-check
+datasheet: setup build/gds/lna.gds build/netlist/lna.spice
+	@signoff extract signoff/lna.toml lna || exit 2
+	@$(CACE_PYTHON) cace/datasheet.py
+
+# CACE on the extracted LNA at tt without the mismatch and two-tone rows, held to the last signoff run
+datasheet-check: setup build/gds/lna.gds build/netlist/lna.spice
+	@signoff extract signoff/lna.toml lna || exit 2
+	@$(CACE_PYTHON) cace/datasheet.py --check
+	@$(PYTHON) -m analyses.datasheet_compare --datasheet build/cace/check/figures.csv --cheap
+
 clean:
 	rm -rf build

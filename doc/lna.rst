@@ -447,12 +447,32 @@ the catch rests on the two hot slow corners by 0.22 and 0.12 dB. The column S12 
 the attempts report drops CN's unit capacitors from the netlist but keeps their routes, so
 it reads better than the patched layout, and only the patched copy judges the catch.
 
+Datasheet
+---------
+
+The LNA's datasheet is ``doc/datasheets/lna.md``, written by ``make datasheet`` with CACE
+2.13.0. ``cace/generate.py`` writes its source ``cace/lna.yaml`` from
+``signoff/lna.limits.toml`` and ``signoff/lna.toml``, with the pins, the corners and every
+row with its limit and unit. Each corner is one section of the generated
+``cace/corners.lib``, which loads the kit's model sections as signoff's runs do and sets
+the temperature, VDD and IBIAS. The rows with samples use the mismatch sections with seeds 1
+to 20, the seeds of signoff's samples. The templates ``cace/templates/tb_*.sch`` are the
+benches above with their bench parts and control code, a header that loads the corner, the
+DUT and the options of ``[spice]``, and lines that write each figure for CACE.
+
+CACE characterises two views, its own xschem netlist of ``xschem/lna.sch`` and
+``build/extracted/lna.spice`` from ``signoff extract``. The extracted netlist is copied in
+newer than the layout, so that CACE extracts nothing of its own. Every figure comes from
+CACE except the core area. Magic does not read the prBoundary layer, so CACE's magic_area
+reads 7377 um2, and the row takes signoff's figure. DRC and LVS stay with signoff. At tt
+every extracted figure must agree with signoff's within 0.2 dB for rows in dB and dBm and
+within 2% for the others (``analyses/datasheet_compare.py``). CI runs the rows without
+mismatch or two tones at tt with ``make datasheet-check``.
+
 Open items
 ----------
 
-The CACE datasheet is not built, and ``signoff/pending`` lists it with every other open
-row. ``make study`` has not been run with RF at 1.82 um, so its report shows the design
-with RF at 2 um. The coupling from each input to its own output side lies just inside its
+``signoff/pending`` lists every open row. The coupling from each input to its own output side lies just inside its
 wiring allowance (Layout), and only the two hot slow corners catch the no_neutralisation
 fault (Noise margin). No run measures the offset that a horizontal process gradient
 leaves across the mirror-symmetric layout (:doc:`design_review`, finding 24).

@@ -19,5 +19,8 @@ done
 
 python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
 
+# CACE 2.13.0 in its own environment under build/
+sh cace/setup.sh
+
 # xschem writes no netlist where HOME has no .xschem folder.
 mkdir -p "$HOME/.xschem"

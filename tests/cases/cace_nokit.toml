@@ -1,0 +1,2 @@
+include = "tests/cases/cace_base.toml"
+kit = "nokit"

@@ -37,6 +37,26 @@ runs every RF bench once at the crossings of `signoff/study.toml` (`crossings.tx
 `make signoff-table` tabulates the last `signoff run signoff/lna.toml` by corner
 (`lna_signoff.txt`).
 
+`make datasheet` runs the LNA's CACE datasheet `cace/lna.yaml` (CACE 2.13.0, installed by
+`make setup` into `build/venv-cace`) on the schematic and on signoff's extracted netlist at
+every corner of `signoff/lna.toml`, outside CI, and writes `doc/datasheets/lna.md` with its
+plots. It holds the extracted figures at tt to the last `signoff run signoff/lna.toml`.
+`make datasheet-check`, which CI runs after signoff, runs CACE on the extracted LNA at tt
+without the mismatch and two-tone rows and compares its figures with signoff's.
+`python3 cace/generate.py` writes the datasheet source, its corner library and templates from
+the locked limits, `signoff/lna.toml` and the benches, and both targets stop where they are
+stale.
+
+## Using the LNA
+
+| view | where | built by |
+|---|---|---|
+| xschem symbol and schematic | `xschem/lna.sym`, `xschem/lna.sch` | committed; `python3 -m scripts.lna_schematic` writes the schematic |
+| layout | `build/gds/lna.gds` | `make build/gds/lna.gds` |
+| LVS netlist | `build/netlist/lna.spice` | `make build/netlist/lna.spice` |
+| extracted netlist (RC) | `build/extracted/lna.spice` | `signoff extract signoff/lna.toml lna` |
+| datasheet | `doc/datasheets/lna.md` | `make datasheet` |
+
 The project's own layout checks and analyses stand beside signoff, and CI runs each of
 them. The checks are Python modules in `checks/` with the targets `make shield-check`,
 `make slotcap-check`, `make branch-match`, `make ring-check`, `make gate-contacts`,
@@ -61,6 +81,7 @@ neutralisation pair beside the clean figures at every corner. The analyses are P
 | `analyses/` | the gate and slotted-capacitor analyses, the LNA's noise breakdown and its schematic study |
 | `lomprim/` | readers shared by the checks and analyses, for GDS nets and SPICE netlists |
 | `scripts/` | build helpers for the set-up, the locked file and the LNA schematic |
+| `cace/` | the LNA's CACE datasheet source, corner library and templates, their generator `generate.py`, the runner `datasheet.py` and the install `setup.sh` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's tests, their inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
 | `doc/` | the design documents and generated reports |
