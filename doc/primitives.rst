@@ -77,12 +77,13 @@ the same layouts and schematics match with no device and every port.
 The area of a reference instance is signoff's ``CELL.area_um2``, the area of its bounding
 box. Its wiring is signoff's ``CELL.wiring_fF``, the sum of every capacitor in its
 extracted netlist. Both figures in the tables below, and the counts of devices, ports and
-wiring resistors given with them, come from ``signoff run signoff/lna.toml --only drawn``,
-which prints the figures on its ``figures`` line. Sizes are the bounding boxes of the GDS
-that ``make gds`` writes. Cells with a device are extracted with parasitics "rc". signoff
-runs Magic's resistance extraction only for a cell whose schematic holds a device, so "rc"
-gives the shields and the slotted capacitor 0 resistors of wiring, and they are set to
-"c".
+wiring resistors given with them, come from ``signoff run signoff/lna.toml --only drawn``.
+Its ``figures`` line prints the areas. The wiring stands with the areas among the figures
+of ``build/signoff/lna/report.json``, and ``-v`` prints it on each pex item. Sizes are the
+bounding boxes of the GDS that ``make gds`` writes. Cells with a device are extracted with
+parasitics "rc". signoff runs Magic's resistance extraction only for a cell whose schematic
+holds a device, so "rc" gives the shields and the slotted capacitor 0 resistors of wiring,
+and they are set to "c".
 
 MOS transistor
 --------------
@@ -186,23 +187,23 @@ ring. Their ports are D, G, S and the ring's VSS (NMOS) or VDD (PMOS).
    * - lomprim_nmos16
      - NMOS, 16 fingers, gates at both ends
      - 67.78
-     - 12.72
+     - 8.898
    * - lomprim_nmos16_1end
      - NMOS, 16 fingers, gates at one end
      - 67.78
-     - 10.81
+     - 7.282
    * - lomprim_pmos16
      - PMOS, 16 fingers, gates at both ends, n-well ring
      - 77.25
-     - 14.05
+     - 10.30
    * - lomprim_nmos4
      - NMOS, 4 fingers, gates at both ends
      - 33.14
-     - 4.67
+     - 3.638
    * - lomprim_nmos200
      - NMOS, 200 fingers in 5 rows of 40, gates at both ends, 24.2 um by 14.9 um
      - 359.83
-     - 127.1
+     - 78.24
 
 Each instance passes drc, lvs with one device and four ports, and pex. The gate analysis
 in ``doc/analyses.rst`` measures Rg and Cgd of lomprim_nmos16, lomprim_nmos16_1end and
