@@ -158,6 +158,11 @@ ring-check: $(MOS_CHECK_CELLS:%=build/gds/%.gds)
 antenna-check: $(CELLS:%=build/gds/%.gds) build/gds/lna.gds
 	@$(KLAYOUT_PYTHON) -m checks.antenna $^
 
+# The kit's space beside wide lines, which signoff's drc passes between two wide lines
+.PHONY: wide-space
+wide-space: $(CELLS:%=build/gds/%.gds) build/gds/lna.gds
+	@$(KLAYOUT_PYTHON) -m checks.wide_space $^
+
 # Pair finger order and centroids
 .PHONY: pair-pattern
 pair-pattern: build/gds/lomprim_diffpair.gds build/gds/lomprim_diffpair.params.json

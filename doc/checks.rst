@@ -25,6 +25,7 @@ never passes.
    ``branch_match``   ``branch-match``   lomprim_neutcap, extracted
    ``wiring_budget``  ``wiring-budget``  the LNA and its device cells, extracted
    ``antenna``        ``antenna-check``  every reference instance and the LNA
+   ``wide_space``     ``wide-space``     every reference instance and the LNA
    =================  =================  =======================================================
 
 The parameter files are ``build/gds/CELL.params.json``, which ``checks/reference_params.tcl``
@@ -648,3 +649,98 @@ The check reports no margin, since the deck writes a ratio only for a net that f
 
 The wall clock limit and a missing ``prlimit`` have no test, and the test does not run the
 reference instances.
+
+Wide-line spaces
+----------------
+
+The kit asks for more space beside a wide line than between two narrow ones, where the two
+run side by side for more than a given length. The kit's deck forms each of these rules as
+a separation between the metal and its own wide part. It finds a narrow line too close to
+a wide one, but it passes two wide lines that are too close to each other. We saw this with
+the kit's ``run_drc.py``. Run with ``--table=metaln``, it failed a 0.2 um Metal3 line 0.21 um
+from a 1.14 um one over 1.4 um, and passed the same pair with the 0.2 um line widened to
+1.4 um. Run whole without the density rules, it passed the cell of ``test_strap_beside_lane``
+below, which breaks M3.e in two places. signoff's drc passed the LNA with the same two
+spaces. ``checks/wide_space.py`` therefore measures these rules itself on every layout.
+
+.. list-table:: The kit's wide-line space rules, measured by ``make wide-space``
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Rule
+     - Least space (um)
+     - Beside a line wider than (um)
+     - Over a run of more than (um)
+   * - M1.e
+     - 0.22
+     - 0.3
+     - 1.0
+   * - M2.e to M5.e
+     - 0.24
+     - 0.39
+     - 1.0
+   * - M1.f to M5.f
+     - 0.6
+     - 10.0
+     - 10.0
+
+The check reads these values from the kit's rule values,
+``rule_decks/sg13g2_tech_default.json`` beside ``run_drc.py``, each time it runs. For each
+rule it merges the metal and finds every space and notch under the least space whose two
+edges face each other over more than the run. The wide part of the metal is what is left
+after shrinking it by half the width and growing it back, so a line exactly as wide as the
+rule's width is not wide. A pair is a finding when the part of one of its edges that lies
+along the wide part faces the other edge over more than the run. A narrow line beside the
+narrow neck of a wide piece of metal is therefore judged by the kit's plain space rule
+alone. The check measures only edges along the axes, and a layer with another edge cannot
+be checked.
+
+For a failing cell the check prints one line for each rule it breaks, with the number of
+pairs, the closest space and the middles of up to ten pairs, in the form of the case of
+``test_strap_beside_lane``. That case is the LNA's VDD strap, 1.14 um wide, with the Metal3
+of the PMOS gate lane 0.21 um from it on either side over 1.4 um.
+
+.. code-block:: text
+
+   wide_space: strap_beside_lane FAIL M3.e: 2 spaces under 0.24 um beside a line wider than 0.39 um over more than 1 um, the closest 0.210 um, at (-0.675, 32.1), (0.675, 32.1)
+   wide_space: FAIL 1 of 1 cells
+
+A missing or unreadable GDS, a GDS without a cell of its file's name, missing or garbled
+rule values, an unset ``$PDK_ROOT`` and an edge off the axes end in an ``ERROR`` line and
+exit code 2. ``make wide-space`` prints ``PASS 10 rules`` for each of the twelve layouts and
+``wide_space: PASS 12 cells``.
+
+.. list-table:: Tests of the wide-line space check, in ``tests/test_wide_space.py``
+   :header-rows: 1
+   :widths: 32 40 28
+
+   * - Test
+     - Input
+     - What must happen
+   * - ``test_strap_beside_lane``
+     - the VDD strap and the gate lane's Metal3 as above
+     - the two lines above and exit code 1
+   * - ``test_space_past_and_at_bar``
+     - a 1.14 um line with a 0.2 um or a 1.4 um line beside it over 1.4 um, on each metal,
+       one grid step of 5 nm under the least space and at it
+     - the rule's finding with the space drawn, and a pass
+   * - ``test_width_past_and_at_bar``, ``test_run_past_and_at_bar``
+     - a line one grid step wider than the rule's width and one as wide, and a run one
+       step longer than 1.0 um and one of 1.0 um
+     - a finding, and a pass
+   * - ``test_very_wide_line``
+     - a 10.005 um Metal4 line with a neighbour over 10.5 um at 0.55 um and at 0.6 um
+     - M4.f and not M4.e, and a pass
+   * - ``test_wide_line_on_either_side``, ``test_closest_of_two``
+     - the wide line left or right of the narrow one, and neighbours at 0.21 um and 0.23 um
+       on its two sides in both orders
+     - the space drawn, and 0.210 um as the closest
+   * - ``test_notch``, ``test_narrow_beside_narrow``
+     - the wide and the narrow arm of one polygon 0.22 um apart, two narrow lines, and a
+       line beside the narrow neck of a wide piece
+     - M2.e, and two passes
+   * - ``test_missing_and_garbled_layouts``, ``test_off_axis_edge_cannot_be_checked``,
+       ``test_rule_values_missing_or_garbled``
+     - a missing or garbled GDS, one without its cell, a slanted edge, missing, garbled or
+       short rule values and an unset ``$PDK_ROOT``
+     - an error

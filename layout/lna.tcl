@@ -147,7 +147,8 @@ proc lomprim::lna::route {} {
     both metal5 $pc0 $pg0 $pc1 57.70
     both metal4 $pc0 $pg0 $pc1 57.70
     both via4 [expr {$pc0 + 0.05}] [expr {$pg0 + 0.05}] [expr {$pc1 - 0.05}] 57.65
-    stack 2 4 [expr {$pc0 + 0.05}] [expr {$pg0 + 0.05}] -0.83 [expr {$pg1 - 0.05}]
+    # The lane's Metal3 ends 0.24 um from the VDD strap, which is wider than 0.39 um beside it (M3.e).
+    stack 2 4 [expr {$pc0 + 0.05}] [expr {$pg0 + 0.05}] -0.86 [expr {$pg1 - 0.05}]
     both metal2 $pc0 $pg0 -0.53 $pg1
 
     # PGATE: PMOS gate spine doubled

@@ -60,9 +60,11 @@ stale.
 The project's own layout checks and analyses stand beside signoff, and CI runs each of
 them. The checks are Python modules in `checks/` with the targets `make shield-check`,
 `make slotcap-check`, `make branch-match`, `make ring-check`, `make gate-contacts`,
-`make pair-pattern`, `make wiring-budget` and `make antenna-check`, described in
-`doc/checks.rst`. The antenna check runs the kit's antenna rules, which signoff does not
-run, on every layout. CI also runs
+`make pair-pattern`, `make wiring-budget`, `make antenna-check` and `make wide-space`,
+described in `doc/checks.rst`. The antenna check runs the kit's antenna rules, which
+signoff does not run, on every layout. The wide-line space check measures the kit's rules
+for the space beside a wide line on every layout, since the kit's deck and signoff's drc
+pass two wide lines that are too close. CI also runs
 `scripts/no_neutralisation.sh`, which prints the LNA's isolation and K_min without its
 neutralisation pair beside the clean figures at every corner. The analyses are Python modules in
 `analyses/` with the targets `make gate-analysis`, `make slotcap-analysis` and
