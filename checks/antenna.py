@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from lomprim.layout_nets import CONDUCTORS, CannotCheck, guarded, read_cell
+from lomprim.layout_nets import CONDUCTORS, CannotCheck, cells_verdict, guarded, read_cell
 
 RUN_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 
@@ -211,8 +211,7 @@ def main(argv=None):
     total = len(args.layouts)
     found = guarded("antenna", tools)
     if found is None:
-        print(f"antenna: ERROR {total} of {total} cells could not be checked, 0 failed")
-        return 2
+        return cells_verdict("antenna", total, 0, total)
 
     failed, broken = 0, 0
     for gds in args.layouts:
@@ -234,14 +233,7 @@ def main(argv=None):
             print(f"antenna: {cell} and {len(at) - PLACES} more places in {args.runs / cell}")
         failed += not passed
 
-    if broken:
-        print(f"antenna: ERROR {broken} of {total} cells could not be checked, {failed} failed")
-        return 2
-    if failed:
-        print(f"antenna: FAIL {failed} of {total} cells")
-        return 1
-    print(f"antenna: PASS {total} cells")
-    return 0
+    return cells_verdict("antenna", total, failed, broken)
 
 
 if __name__ == "__main__":

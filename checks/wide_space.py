@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from lomprim.layout_nets import CONDUCTORS, CannotCheck, guarded, read_cell
+from lomprim.layout_nets import CONDUCTORS, CannotCheck, cells_verdict, guarded, read_cell
 
 RULE_VALUES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
@@ -132,8 +132,7 @@ def main(argv=None):
     total = len(args.layouts)
     rules = guarded("wide_space", rule_values, args.rule_values)
     if rules is None:
-        print(f"wide_space: ERROR {total} of {total} cells could not be checked, 0 failed")
-        return 2
+        return cells_verdict("wide_space", total, 0, total)
 
     failed, broken = 0, 0
     for gds in args.layouts:
@@ -146,14 +145,7 @@ def main(argv=None):
             print(f"wide_space: {line}")
         failed += not passed
 
-    if broken:
-        print(f"wide_space: ERROR {broken} of {total} cells could not be checked, {failed} failed")
-        return 2
-    if failed:
-        print(f"wide_space: FAIL {failed} of {total} cells")
-        return 1
-    print(f"wide_space: PASS {total} cells")
-    return 0
+    return cells_verdict("wide_space", total, failed, broken)
 
 
 if __name__ == "__main__":

@@ -57,6 +57,18 @@ def guarded(tool, check, *args):
     return None
 
 
+def cells_verdict(tool, total, failed, broken):
+    """The verdict line over TOTAL cells and the exit code: 2 where any could not be checked, 1 on a fail."""
+    if broken:
+        print(f"{tool}: ERROR {broken} of {total} cells could not be checked, {failed} failed")
+        return 2
+    if failed:
+        print(f"{tool}: FAIL {failed} of {total} cells")
+        return 1
+    print(f"{tool}: PASS {total} cells")
+    return 0
+
+
 def read_cell(path, name=None):
     """The layout and its cell NAME, or its only top cell."""
     if not Path(path).is_file():
