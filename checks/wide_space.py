@@ -70,24 +70,24 @@ def wide_run(edge, other, wide_edges):
 
 
 def findings(region, dbu, space, width, run):
-    """The close pairs on one merged layer: their space, the wide run beside them and their middle, in um."""
+    """The close pairs on one merged layer: their space and their middle, in um."""
     if not region.non_rectilinear().is_empty():
         raise CannotCheck("the layer has edges off the axes, which this check does not measure")
     half = units(width / 2, dbu, "half the width")
+    space_units = units(space, dbu, "the space")
+    run_units = units(run, dbu, "the run")
     wide = region.sized(-half).sized(half)
     wide_edges = wide.edges().merged()
 
     # Spaces and notches under SPACE with a run of more than RUN, then kept where one side is wide
-    pairs = region.space_check(units(space, dbu, "the space"), False, db.Metrics.Projection, None,
-                               units(run, dbu, "the run") + 1, None)
+    pairs = region.space_check(space_units, False, db.Metrics.Projection, None, run_units + 1, None)
     found = []
     for pair in pairs.each():
         first, second = pair.first, pair.second
-        beside = max(wide_run(first, second, wide_edges), wide_run(second, first, wide_edges))
-        if beside > units(run, dbu, "the run"):
-            box = pair.bbox()
-            found.append((pair.distance() * dbu, beside * dbu, box.center().x * dbu, box.center().y * dbu))
-    return sorted(found, key=lambda item: (item[2], item[3]))
+        if max(wide_run(first, second, wide_edges), wide_run(second, first, wide_edges)) > run_units:
+            middle = pair.bbox().center()
+            found.append((pair.distance() * dbu, middle.x * dbu, middle.y * dbu))
+    return sorted(found, key=lambda item: (item[1], item[2]))
 
 
 def check(gds, rules):
@@ -114,7 +114,7 @@ def judge(cell, results, rules):
             continue
         space, width, run = limits[rule]
         closest = min(item[0] for item in found)
-        places = ", ".join(f"({x:g}, {y:g})" for _, _, x, y in found[:PLACES])
+        places = ", ".join(f"({x:g}, {y:g})" for _, x, y in found[:PLACES])
         more = f" and {len(found) - PLACES} more" if len(found) > PLACES else ""
         lines.append(f"{cell} FAIL {rule}: {len(found)} spaces under {space:g} um beside a line wider than "
                      f"{width:g} um over more than {run:g} um, the closest {closest:.3f} um, at {places}{more}")

@@ -36,13 +36,8 @@ def draw(folder, name, boxes):
 
 def pair(layer, space, wide=1.14, narrow=0.2, run=1.4, wide_first=True):
     """A line WIDE um wide and one NARROW um wide SPACE um apart, side by side over RUN um."""
-    wide_box = (0, 0, wide, run + 1.6)
-    if wide_first:
-        narrow_box = (wide + space, 0.8, wide + space + narrow, 0.8 + run)
-    else:
-        wide_box = (narrow + space, 0, narrow + space + wide, run + 1.6)
-        narrow_box = (0, 0.8, narrow, 0.8 + run)
-    return [(layer, wide_box), (layer, narrow_box)]
+    wide_x, narrow_x = (0, wide + space) if wide_first else (narrow + space, 0)
+    return [(layer, (wide_x, 0, wide_x + wide, run + 1.6)), (layer, (narrow_x, 0.8, narrow_x + narrow, 0.8 + run))]
 
 
 def findings(folder, name, boxes):
